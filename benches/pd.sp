@@ -1,0 +1,31 @@
+* pd: analog power-down current of one altcolsd column, clock stopped
+*
+* PD high from the start, CLK held low, ROW low; the references and the pixel stay on. Analog current =
+* I(VDDA) + I(IBIAS) (finding R10: PD opens the IBIAS branch, so the bench's mirror output rises to its
+* supply and carries nothing), averaged from 200 ns to 1 us of a transient (an operating point may leave
+* latches undefined). Both parts are printed.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include inc/testbed.inc
+.include ../spice/altcolsd.spice
+.param level=0.618
+vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}
+vpd pd_src 0 dc {vddd}
+rpd pd_src PD 100
+vrow row_src 0 dc 0
+rrow row_src ROW 100
+* the clock stopped: this bench's CLK is held low (testbed.inc's clock is parked on a dummy load)
+xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK_STOP ROW PD BIT
++ WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
+vclk_stop clk_stop_src 0 dc 0
+rclk_stop clk_stop_src CLK_STOP 100
+cpark CLK 0 10f
+cl_bit BIT 0 3f
+cl_rdy READY 0 3f
+.options method=gear klu xtrtol=7
+.tran 1n 1u
+.meas tran i_vdda avg i(vsup_a) from=200n to=1u
+.meas tran i_ibias avg i(vam_ibias) from=200n to=1u
+.meas tran i_pd_ua param='(-i_vdda + i_ibias)*1e6'
+.meas tran i_pd_vdda_ua param='-i_vdda*1e6'
+.meas tran i_pd_ibias_ua param='i_ibias*1e6'
+.end

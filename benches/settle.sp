@@ -1,0 +1,82 @@
+* settle: integrator settling to 0.1% of a full-scale step in phi2
+*
+* The integrator with its bias, phase generator and comparator (as its load), the pixel model on VIN
+* (testbed.inc, with the bias cell's x5 IBIAS mirror as the follower's load, so the column line's kick and
+* recovery are in the step, finding R6). BIT is forced from the bench to pick the DAC level. Between tests
+* RST holds the integrator cleared while the pixel moves; each test is one clean cycle:
+*   A: VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs / Ci)(VIN - VMIN), about +0.46 V
+*   B: VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.46 V
+*   C: VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.23 V  (switches near mid-scale, finding R4)
+*   D: VIN at 0.9 V, DAC VMIN: about +0.23 V
+* t_settle_ns: from P2's rise, the last moment the differential output is more than 0.1% of the full-scale
+* step (0.1% of 0.467 V) away from its value at the end of phi2; the worst of the four tests.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include inc/testbed.inc
+.include ../spice/integrator.spice
+vxph XPH 0 pwl(0 {1e-15*(pwr(10, 7*0.99) - 1)} 3.2u {1e-15*(pwr(10, 7*0.99) - 1)}
++ 3.21u {1e-15*(pwr(10, 7*0.01) - 1)} 5.2u {1e-15*(pwr(10, 7*0.01) - 1)}
++ 5.21u {1e-15*(pwr(10, 7*0.5) - 1)})
+vbit bit_src 0 pwl(0 0 3.2u 0 3.201u {vdd} 8.2u {vdd} 8.201u 0)
+rbit bit_src BIT 1k
+vrst rst_src 0 pwl(0 {vdd} 2.98u {vdd} 2.981u 0 3.13u 0 3.131u {vdd} 4.98u {vdd} 4.981u 0 5.13u 0 5.131u {vdd}
++ 6.98u {vdd} 6.981u 0 7.13u 0 7.131u {vdd} 8.98u {vdd} 8.981u 0 9.13u 0 9.131u {vdd})
+rrst rst_src RST_IN 100
+vpd pd 0 dc 0
+xbias VDDA 0 pd IBIAS VIN VCMO IB_OTA IB_CMFB bias
+xph VDDA 0 CLK pd RST_IN BIT P1 P1D P2 P2D P1H P1L P2H P2L RST phasegen
+xdut VDDA 0 VIN VMAX VMIN P1 P1D P2 P2D P1H P1L P2H P2L RST IB_OTA IB_CMFB VCMO OUTP OUTN integrator
+xcmp VDDA 0 OUTP OUTN P1 pd Q QB comparator
+cq Q 0 5f
+cqb QB 0 5f
+.options method=gear reltol=1e-4 klu
+.tran 0.1n 9.2u 0 0.5n
+.control
+save OUTP OUTN P2 VDDA
+run
+let vth = 0.5*v(VDDA)[length(v(VDDA))-1]
+let vod = v(OUTP) - v(OUTN)
+let tol = 0.001*0.467
+meas tran ta0 when v(P2)=$&vth rise=1 td=3.0u
+meas tran ta1 when v(P2)=$&vth fall=1 td=$&ta0
+meas tran tb0 when v(P2)=$&vth rise=1 td=5.0u
+meas tran tb1 when v(P2)=$&vth fall=1 td=$&tb0
+meas tran tc0 when v(P2)=$&vth rise=1 td=7.0u
+meas tran tc1 when v(P2)=$&vth fall=1 td=$&tc0
+meas tran td0 when v(P2)=$&vth rise=1 td=9.0u
+meas tran td1 when v(P2)=$&vth fall=1 td=$&td0
+let tae = ta1 - 0.2e-9
+let tbe = tb1 - 0.2e-9
+let tce = tc1 - 0.2e-9
+let tde = td1 - 0.2e-9
+meas tran va0 find vod at=$&ta0
+meas tran vae find vod at=$&tae
+meas tran vb0 find vod at=$&tb0
+meas tran vbe find vod at=$&tbe
+meas tran vc0 find vod at=$&tc0
+meas tran vce find vod at=$&tce
+meas tran vd0 find vod at=$&td0
+meas tran vde find vod at=$&tde
+let ts_a = vecmax(time*(time gt ta0)*(time lt tae)*(abs(vod - vae) gt tol)) - ta0
+let ts_a = ts_a*(ts_a gt 0)
+let ts_b = vecmax(time*(time gt tb0)*(time lt tbe)*(abs(vod - vbe) gt tol)) - tb0
+let ts_b = ts_b*(ts_b gt 0)
+let ts_c = vecmax(time*(time gt tc0)*(time lt tce)*(abs(vod - vce) gt tol)) - tc0
+let ts_c = ts_c*(ts_c gt 0)
+let ts_d = vecmax(time*(time gt td0)*(time lt tde)*(abs(vod - vde) gt tol)) - td0
+let ts_d = ts_d*(ts_d gt 0)
+let step_a_v = vae - va0
+let step_b_v = vbe - vb0
+let step_c_v = vce - vc0
+let step_d_v = vde - vd0
+let t_settle_a_ns = ts_a*1e9
+let t_settle_b_ns = ts_b*1e9
+let t_settle_c_ns = ts_c*1e9
+let t_settle_d_ns = ts_d*1e9
+let m_ab = t_settle_a_ns*(t_settle_a_ns ge t_settle_b_ns) + t_settle_b_ns*(t_settle_a_ns lt t_settle_b_ns)
+let m_cd = t_settle_c_ns*(t_settle_c_ns ge t_settle_d_ns) + t_settle_d_ns*(t_settle_c_ns lt t_settle_d_ns)
+let t_settle_ns = m_ab*(m_ab ge m_cd) + m_cd*(m_ab lt m_cd)
+print step_a_v step_b_v step_c_v step_d_v
+print t_settle_a_ns t_settle_b_ns t_settle_c_ns t_settle_d_ns
+print t_settle_ns
+.endc
+.end

@@ -1,0 +1,57 @@
+* wake: power-down release to the first valid bit of one altcolsd column
+*
+* PD falls at 1.0 us. The bias is within 1% once v(xdut.xmod.xbias.vr), the voltage across the beta
+* multiplier's resistor (linear in its current), stays within 1% of its value at the end of the run (4 us).
+* The first valid bit is the comparator's decision at the first phi1 rise after the logic releases rst_int
+* (2 synchroniser cycles + 12 reset cycles), valid 8 ns after that rise (the ports table's BIT timing).
+*   t_wake_us = max(bias within 1%, first valid bit) - 1 us
+* Finding R1: the summing nodes' common mode at rst_int release and at the first valid bit (vcmi = VMIN).
+* Finding R11: the phase generator's non-overlap and delayed copies, read off the running column.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include inc/testbed.inc
+.include ../spice/altcolsd.spice
+.param level=0.618
+vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}
+vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
+rpd pd_src PD 100
+vrow row_src 0 dc 0
+rrow row_src ROW 100
+xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
++ WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
+cl_bit BIT 0 3f
+cl_rdy READY 0 3f
+.options method=trap reltol=1e-3 klu xtrtol=7
+.tran 0.5n 4u
+.control
+save VDDD VMIN xdut.rst_int xdut.xmod.xbias.vr xdut.xmod.p1 xdut.xmod.p1d xdut.xmod.p2 xdut.xmod.p2d xdut.xmod.xint.inp xdut.xmod.xint.inn
+run
+let vth = 0.5*v(VDDD)[length(v(VDDD))-1]
+meas tran t_rst_rel when v(xdut.rst_int)=$&vth fall=1 td=1u
+meas tran t_p1_valid when v(xdut.xmod.p1)=$&vth rise=1 td=$&t_rst_rel
+let vr = v(xdut.xmod.xbias.vr)
+let vr_end = vr[length(vr)-1]
+let out_of_band = abs(vr - vr_end) gt 0.01*abs(vr_end)
+let t_bias = vecmax(time*out_of_band)
+let t_bit = t_p1_valid + 8e-9
+let t_wake_us = (t_bias*(t_bias ge t_bit) + t_bit*(t_bias lt t_bit) - 1e-6)*1e6
+let t_bias_us = (t_bias - 1e-6)*1e6
+let t_bit_us = (t_bit - 1e-6)*1e6
+print t_wake_us t_bias_us t_bit_us vr_end
+let vcm_sum = (v(xdut.xmod.xint.inp)+v(xdut.xmod.xint.inn))/2
+meas tran vcm_sum_release_v find vcm_sum at=$&t_rst_rel
+meas tran vcm_sum_first_bit_v find vcm_sum at=$&t_bit
+meas tran vmin_at_first_bit_v find v(VMIN) at=$&t_bit
+* non-overlap in the last cycle of the run: P1D falls, then P2 rises; P2D falls, then P1 rises
+meas tran t_p1d_fall when v(xdut.xmod.p1d)=$&vth fall=last
+meas tran t_p2_rise when v(xdut.xmod.p2)=$&vth rise=last
+meas tran t_p2d_fall when v(xdut.xmod.p2d)=$&vth fall=last
+meas tran t_p1_rise when v(xdut.xmod.p1)=$&vth rise=last
+meas tran t_p1_fall when v(xdut.xmod.p1)=$&vth fall=last
+meas tran t_p2_fall when v(xdut.xmod.p2)=$&vth fall=last
+let nonoverlap_12_ns = (t_p2_rise - t_p1d_fall)*1e9
+let nonoverlap_21_ns = (t_p1_rise - t_p2d_fall)*1e9
+let delay_p1d_ns = (t_p1d_fall - t_p1_fall)*1e9
+let delay_p2d_ns = (t_p2d_fall - t_p2_fall)*1e9
+print nonoverlap_12_ns nonoverlap_21_ns delay_p1d_ns delay_p2d_ns
+.endc
+.end

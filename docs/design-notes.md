@@ -1,0 +1,64 @@
+# altcolsd design notes
+
+Each design failure met on the way: symptom, cause, fix. Figures are from schematic runs (ngspice, the
+corner named) unless a note says otherwise.
+
+## bias
+
+1. Start-up pull-up from VDDA, gated by `vn`. Symptom: on the supply ramp the start-up node never rose and
+   the core started only by leakage; at ff the pull-up would keep drawing current once running. Cause: the
+   pull-up's gate-source voltage stays above threshold when running at high VDDA. Fix: take the pull-up from
+   `vp`, whose gate-source voltage collapses once the core runs.
+2. Start-up pull-up as an LVT device. Symptom: at ff_hot it still conducted with 0.46 V of gate-source
+   voltage, adding about 0.3 uA (IB_OTA 3.12 uA, 2.99 uA once fixed). Cause: the LVT threshold is too low.
+   Fix: standard-Vt pfet_01v8.
+3. IBIAS power-down switch as pfet_01v8_lvt 4/0.35. Symptom: 0.70 uA into IBIAS in power-down at ff_hot.
+   Cause: short-channel LVT leakage (1.8 uA at L 0.35, about 2 nA at L 4). A standard-Vt PMOS instead pushed
+   the pin to 1.23 V at ss_cold and lost 1% of ICOL. Fix: LVT PMOS at L = 2 in parallel with an NMOS
+   (a transmission gate): 5 nA in power-down, the pin at 0.92 V at ss_cold.
+4. PMOS mirror at L = 2. Symptom: IB_OTA moved 1.6% per 100 mV of supply. Cause: channel-length modulation
+   in the mirror and in the core device whose drain follows VDDA. Fix: W/L 4/4, 1.0% per 100 mV (a cascode
+   does not fit at 1.62 V at ss_cold).
+5. VCMO diode at W 0.5. Symptom: VCMO at 0.83-0.88 V. Cause: narrow-width threshold rise. Fix: W 0.7,
+   0.785-0.802 V over the five corners.
+6. Resistor first sized at L 70 from a wrong sheet resistance (2 kOhm/sq belongs to res_xhigh_po; the kit's
+   res_high_po model gives about 325 Ohm/sq). Symptom: core current 1.47 uA. Fix: L 57, 2.03 uA at tt.
+7. Hand runs of a sign-off deck read 0.6% off. Cause: the sign-off command sets `ngbehavior=hsa` in its own
+   .spiceinit. Fix: use the same .spiceinit for hand runs.
+
+## comparator
+
+1. Comparator memory. Symptom: with a NAND SR latch straight on the StrongARM outputs, +1 mV and +0.1 mV
+   after -0.4 V always decided 0 (6 wrong decisions in the cmp bench). Cause: the NAND's input capacitance
+   depends on the state it holds, so it loads the two latch nodes unequally. Fix: equal inverters between the
+   latch and the SR latch, and the set/reset inputs on the bottom nfet of each NAND.
+2. +/-0.1 mV decided backwards at reltol 1e-4. Cause: numerical, ngspice's tolerance (about 80 uV at 0.8 V)
+   is of the input's size. Fix: reltol 1e-5 in the cmp bench (a bench setting, not a circuit change).
+3. StrongARM too slow at a low common mode. Symptom: at 0.6 V CM, ss_cold, 17-20 ns for +/-1 mV (limit 8 ns).
+   Cause: the whole latch current passes a subthreshold input pair; a wider pair gave 8.4 ns at W = 8, minimum
+   latch devices 11.8 ns. Fix: a double-tail latched comparator (StrongARM family, the latch with its own
+   tail): 3.0 ns at ss_cold.
+4. Double-tail offset at CM 1.0 V: +0.1 mV decided wrong once, from the same state-dependent SR load. Fix:
+   the set/reset inputs moved to the bottom nfet: no wrong decision.
+
+## phasegen
+
+1. First cut out of range. Symptom: non-overlap 0.80 ns at ff_cold (budget 1.0 ns) and the delayed copies
+   1.54 ns late at ss_cold (budget 1.5 ns); after the pfet length change, 1.63 ns with 0.3 ns of rise/fall
+   skew. Fix: delay-stage pfet widened from 0.42 to 0.84 um to balance the edges, delay stages at L 0.78,
+   non-overlap stages at L 1.3: gap 1.14 ns (ff_cold) to 2.53 ns (ss_cold), delay 0.60-1.34 ns.
+2. Power-down leakage. Symptom: 1.44 uA in phasegen and 0.44 uA in the comparator at ff_hot, against the
+   2 uA row for the whole macro. Cause: pfet_01v8 at L 0.15 leaks about 100 nA/um at ff_hot (about 0.5
+   nA/um at L 0.2). Fix: logic pfets at L 0.2, the latch tail at 0.25, the tgate's inverter pfet at 0.2:
+   6 nA each.
+3. Power-down current with CLK running: 66-123 nA in the CLK input inverter. Fix: the inverted clock is
+   NOR2(PD, CLK).
+
+## benches
+
+1. `let x = a > b` in an ngspice .control block is an output redirection (it wrote files named after the
+   right-hand side, and the figure was missing). Fix: the operators gt, lt, ge, le.
+2. `meas ... find` takes a vector, not an expression: `find (v(a)+v(b))/2` failed with "no such vector".
+   Fix: `let` the expression into a vector first.
+3. The settle bench's first cut took P2's falling edge before its rising one (both searched from the same
+   start time), so the window was empty and the figure read -0. Fix: search the fall from the rise.
