@@ -54,3 +54,35 @@ dec-reset: build/logic/tb_reset.vvp
 .PHONY: test
 test: all logic-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
+SIM := signoff sim
+.PHONY: rows column r3 ron design-runs plots
+# the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
+rows: all
+	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
+
+column: all
+	$(SIM) signoff/altcolsd.toml column --corner tt --out build/runs/column -j 1
+
+# design review R3: output CM error and OTA gain at +/-0.47 V over 20 fixed-seed mismatch samples (tt)
+r3: all
+	$(SIM) benches/design.toml ota_dc_mm --corner tt --samples 20 --out build/runs/r3 -j 4
+
+# design review R4: R_on of the VIN switch against VIN at ss_cold
+ron: all
+	$(SIM) benches/design.toml ron --corner ss_cold --out build/runs/ron -j 1
+
+# the block benches that no row judges, at the extremes
+design-runs: all
+	$(SIM) benches/design.toml cmp --corner ss_cold,ss_hot,ff_cold --out build/runs/cmp -j 3
+	$(SIM) benches/design.toml phases --corner tt,ss_cold,ff_cold --out build/runs/phases -j 3
+	$(SIM) benches/design.toml bias_pd --corner tt,ff_hot --out build/runs/bias_pd -j 2
+	$(SIM) benches/design.toml ota_dc --corner tt,ss_cold --out build/runs/ota_dc -j 2
+
+# the datasheet's plots (needs matplotlib): integrator outputs and BIT, and the three rows' words
+plots: all
+	$(SIM) benches/design.toml waves --corner tt --out build/runs/waves -j 1
+	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../docs/waves.png
+	test -f build/runs/rows/spec/rows/tt/rows.dat || $(MAKE) rows
+	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../docs/rows.png

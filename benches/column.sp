@@ -19,7 +19,7 @@ xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
 * the logic's input and output loads: about one gate each
 cl_bit BIT 0 3f
 cl_rdy READY 0 3f
-.options method=trap reltol=1e-3 klu xtrtol=7
+.options method=gear reltol=1e-3 klu xtrtol=7
 .tran 5n 54u
 .control
 save VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15

@@ -39,8 +39,9 @@ let vcm0 = (v(outp) + v(outn))/2
 echo "i_ota_ua = $&i_ota_ua"
 echo "i_cmfb_ua = $&i_cmfb_ua"
 echo "op_vcm_out_v = $&vcm0"
-* sweep vd over +/-1.5 mV in 0.5 uV steps (at 60 dB or more the swing needs under 0.5 mV)
-dc vd -1.5m 1.5m 0.5u
+* sweep vd over +/-20 mV in 5 uV steps: at 60 dB or more the swing needs under 0.5 mV, and the wide span
+* keeps the swing inside the sweep when mismatch adds an input offset (ota_dc_mm)
+dc vd -20m 20m 5u
 let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
 let g = abs(deriv(vod))

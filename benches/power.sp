@@ -18,7 +18,7 @@ xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
 + WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
 cl_bit BIT 0 3f
 cl_rdy READY 0 3f
-.options method=trap reltol=1e-3 klu xtrtol=7
+.options method=gear reltol=1e-3 klu xtrtol=7
 .tran 5n 53.9u
 .meas tran i_vdda avg i(vsup_a) from=2.61u to=53.81u
 .meas tran i_ibias avg i(vam_ibias) from=2.61u to=53.81u

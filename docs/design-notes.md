@@ -62,3 +62,28 @@ corner named) unless a note says otherwise.
    Fix: `let` the expression into a vector first.
 3. The settle bench's first cut took P2's falling edge before its rising one (both searched from the same
    start time), so the window was empty and the figure read -0. Fix: search the fall from the rise.
+
+## ota and cmfb
+
+1. Summing nodes at 0.05 V in the stb bench's operating point. Cause: the off switches' conductance (about
+   1e-12 S) is no stronger than the solver's gmin, so the floating summing nodes went where gmin put them.
+   Fix (bench only): 1 GOhm from each summing node to vcmi (20 GOhm in the psrr bench), far above Ci's
+   impedance at the loops' crossovers.
+2. CM loop phase margin 13-35 deg. Cause: too much capacitance on the CM control node against too much CM
+   loop gain. Fix: a smaller CMC diode and correction device (the correction device carries about half of
+   the output branch, the fixed device the rest, as in the reference design's DDA-CMFB): 64 deg.
+3. CM phase margin 54.6 deg at ff_cold. Cause: the input pair's bulk tied to its tail, so the tail node's
+   well capacitance fed back through Ci in phi1. Fix: bulk on VDDA, pair widened to 24/1 um to win back
+   |Vgs|: 67.8 deg.
+4. PMOS cascode bias at 0.12 V, its bias device in triode. Cause: a standard-Vt PMOS cascode needs 1.2 V of
+   |Vgs| at ss_cold. Fix: pfet_01v8_lvt for the PMOS cascodes and their bias devices.
+5. PSRR 47 dB in the worst of 20 mismatch samples; output CM spread sigma 71 mV. Cause: supply ripple on the
+   CM control node turned into a differential error through mismatch of the small correction devices; the
+   bias mirrors and DDA sinks were too small. Fix: larger correction devices (L = 1), NMOS units of 2/4 um,
+   DDA sinks of 3/4 um: worst sample 54 dB.
+6. IB pin at 1.45 V at ss_cold. Cause: an LVT cascode diode on the IB input left the bias cell's PMOS mirror
+   no room. Fix: removed; the pin sits at 0.62-0.72 V.
+7. Output CM error of -60 mV at ss_cold. Cause: the correction current was off centre. Fix: the fixed
+   output sources resized (4.8/2 um) so that the correction device sits mid-range.
+8. DDA degeneration: a res_high_po resistor would need about 180 um of resistor a pair; a triode nfet
+   0.42/10 um with its gate on VDDA serves instead.

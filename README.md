@@ -1,0 +1,83 @@
+# altcolsd: a column-parallel first-order delta-sigma ADC for a logarithmic camera (SKY130)
+
+altcolsd is one column of a column-parallel ADC hard macro for an automotive wide-dynamic-range logarithmic
+camera chip on SKY130: a first-order switched-capacitor delta-sigma modulator with a fully differential
+folded-cascode OTA and differential-difference-amplifier common-mode feedback, clocked at 10 MHz, decimated
+at OSR 256 by a triangular (sinc^2) window into one 16-bit word a pixel row (512 cycles, 19.5 k rows/s). It
+has a power-down pin with a defined wake-up, and runs from 1.62 to 1.98 V over -40 to 105 C.
+
+This is the first cut: every block on transistors (xschem leaf cells, SPICE above them), the column logic in
+SystemVerilog running in the transistor benches through ngspice's d_cosim with Icarus, and a bench for every
+transistor row of the specification. Nothing is drawn yet; every figure below is from the schematic.
+
+## Block diagram
+
+```
+ VMAX VMIN                                  VDDA            VDDD
+  |    |                                     |               |
+  |    +---------------------------+   +-----------+   +-------------+
+  |    | vcmi = VMIN               |   | comparator|   | col_logic   |-- WORD[15:0]
+  v    v                           |   | double-   |   | accumulator |-- READY
+VIN ->[ integrator: 2 Cs, 2 Ci MIM |-->| tail latch|-->| wake counter|-- BIT
+      | tgates, 1-bit DAC          |vop| + SR latch|BIT| rst_int     |
+      | ota (folded cascode)       |von| clk = phi1|   +-------------+
+      | cmfb (DDA, pairs on vcmo)  |   +-----------+     ^   ^    ^
+      +----------------------------+        ^            |   |    |
+          ^ phases, rst_int   ^ biases, vcmo|   COEF[8:0], FIRST, LAST (shared coef_gen)
+ CLK ->[ phasegen: phi1 phi2 phi1d phi2d, DAC gating ]   ROW, PD, CLK -> coef_gen
+ PD  ->[ bias: beta multiplier, start-up, PD, vcmo, mirrors ]
+ IBIAS->[ column-load mirror x5, PD opens it ] -> sinks 10 uA from VIN (pixel follower load)
+```
+
+| block | file | what it is |
+|---|---|---|
+| bias | cells/bias.sch | beta multiplier (res_high_po), start-up, power-down of every branch, vcmo stack, 2 uA outputs, x5 IBIAS column-load mirror |
+| ota | cells/ota.sch | fully differential folded cascode, pfet_01v8_lvt input pair, 21.7 uA at tt |
+| cmfb | cells/cmfb.sch | differential-difference amplifier: pair 1 OUTP vs vcmo, pair 2 OUTN vs vcmo, degenerated, into the OTA's CM control |
+| tgate | cells/tgate.sch | LVT transmission gate with its local inverter |
+| comparator | cells/comparator.sch | double-tail latched comparator (StrongARM family) clocked by phi1, NAND SR latch |
+| phasegen | cells/phasegen.sch | non-overlapping phi1/phi2 with delayed copies, DAC gating by BIT, rst_int buffer |
+| integrator | spice/integrator.spice | single-input differencer and integrator (Cs 20 fF, Ci 60 fF as cap_mim_m3_1 units), reset to vcmi |
+| modulator | spice/modulator.spice | bias + phasegen + integrator + comparator |
+| altcolsd | spice/altcolsd.spice | modulator + the logic through d_cosim (bridges at the logic supply, 0.3 ns edges) |
+| col_logic, coef_gen | rtl/*.sv | accumulator, saturation, WORD/READY, wake and per-window reset; shared triangular coefficients |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and the two commands
+
+On a fresh machine of this kind (the EDA tools, the sky130A kit under $PDK_ROOT and the `signoff` command come
+with it; `.ci/run` installs what else is missing):
+
+    make rows    # the main job: builds everything, runs the whole column on transistors at tt over three
+                 # rows through the pixel, and prints each word beside its ideal (row1_word, row1_ideal, ...)
+    make test    # builds everything and passes the tests: the word decoder's tests and the logic's benches
+
+CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending. It needs the project's sign-off command `signoff`, which judges every
+row of the specification; only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
+signoff/pending the verdict is SIGNOFF OPEN. CI_TIME_LINE
+
+Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch samples), `ron` (R4),
+`design-runs` (the block benches no row judges), `plots` (the two PNGs below; needs matplotlib).
+
+## Plots
+
+![integrator outputs and BIT](docs/waves.png)
+
+![three rows](docs/rows.png)
+
+Both come from `make plots` (tools/plots.py over the benches waves and rows at tt, schematic).
+
+## Where things are
+
+- `cells/` leaf cells (xschem), `spice/` the levels above them, `rtl/` the logic, `benches/` ngspice decks
+  (`benches/inc/testbed.inc`: supplies with ripple, references, clock, IBIAS mirror, pixel model),
+  `tools/words.py` the word decoder (tests in `tests/test_words.py`), `tests/logic/` the logic's benches.
+- `signoff/altcolsd.toml` the sign-off configuration (it includes the locked `signoff/altcolsd.limits.toml`);
+  `signoff/pending` what is not met or not built yet, with what was seen.
+- `benches/design.toml` the design benches that no row judges, run by make targets.
+- `docs/design-notes.md` each design failure met (symptom, cause, fix); `docs/design-review.md` the review
+  findings and the runs that show their fixes; `docs/runs.md` the recorded make-target runs.
