@@ -87,3 +87,27 @@ corner named) unless a note says otherwise.
    output sources resized (4.8/2 um) so that the correction device sits mid-range.
 8. DDA degeneration: a res_high_po resistor would need about 180 um of resistor a pair; a triode nfet
    0.42/10 um with its gate on VDDA serves instead.
+
+## whole column
+
+1. Whole-column runs far too slow: 4 us of the wake bench took 83 s, one row (54 us) about 20 minutes.
+   Cause: ngspice chose its SPARSE solver, and with XSPICE devices in the circuit (the logic's bridges and
+   d_cosim) it cuts trtol from 7 to 1, so the step control takes many more points. Fix: `.options klu
+   xtrtol=7` in the whole-column decks: 5 us in 55 s instead of 120 s (gear), the same decisions.
+2. Conversion error 2876 LSB at ff_hot and 329 LSB at ff_cold (word far from its ideal), met elsewhere.
+   Symptom: 200 of 512 comparator decisions at ff_hot went against the sign of the integrator's output.
+   Cause: numerical, not the circuit: with trapezoidal integration the solver stepped 0.17 ns over the
+   latch's 0.3 ns decision and the latch nodes rang; alone, with the same inputs and clock edge, the
+   comparator decided right. Fix: gear integration in the whole-column decks (one row then reads 16-31 LSB
+   at four corners and 201 LSB at ff_cold, run col5).
+3. The pixel's replica, first drawn diode-connected, put VIN 30 mV above the wanted level (0.660 of the span
+   instead of 0.618, next to the simple fraction 2/3 that finding R8 warns of). Cause: the replica's Vds was
+   its Vgs, the real follower's is 2.3 V, and the 5 V device's output conductance moved Vgs by 30 mV. Fix:
+   a bench servo holds the replica's drain near the pixel supply: VIN lands at 0.6174 of the span.
+
+## noise estimate
+
+1. The first noise estimate read 59 mV per sample. Cause: two bench faults: integrating from 1 kHz took in
+   the band where the bench's 1 GOhm DC paths leave the loop open (noise gain = the OTA's open-loop gain),
+   and ngspice's onoise_total is already an rms voltage, not a power (taking its square root again).
+   Fix: integrate from 1 MHz, where the loop is closed, and use onoise_total as it is: 2.2 mV at tt.
