@@ -44,7 +44,35 @@ VIN ->[ integrator: 2 Cs, 2 Ci MIM |-->| tail latch|-->| wake counter|-- BIT
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (leaf cells' xschem netlists in ngspice 45 with the sky130A models and
+estimated wire loads; nothing is extracted yet) and names the run that made it: `signoff sim
+signoff/altcolsd.toml BENCH` at the corners given, on the sources of this commit (sim runs of
+2026-12-20). CI's `signoff run` runs every one of them again at every corner the row names and judges it.
+
+| row (specification) | limit | figure | worst | corners | run |
+|---|---|---|---|---|---|
+| settle | <= 45 ns | settle.t_settle_ns | 34.1 ns at ff_hot (21.9-34.1) | all five | sim settle |
+| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 62.6 deg at ff_cold (62.6-65.2) | all five | sim stb |
+| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 67.8 deg at ff_cold (67.8-80.1) | all five | sim stb |
+| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.1 dB, sample 15 (54.1-102.7) | tt | sim psrr --samples 20 |
+| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five | sim wake |
+| i_active | <= 120 uA | power.i_active_ua | 42.8 uA (I(VDDA) 40.8 + I(IBIAS) 2.0; pixel 10.1 apart) | tt | sim power |
+| i_pd | <= 2 uA | pd.i_pd_ua | 0.047 uA (VDDA 0.042 + IBIAS 0.005) | ff_hot | sim pd |
+| conversion | <= 256 LSB | column.word_err_lsb | 201 LSB at ff_cold (16.1-201) | all five | sim column |
+| conversion_rows | <= 256 LSB | rows.word_err_lsb | 37.8 LSB (rows at 0.038, 0.382, 0.962: 2574 vs 2611.2, 25041 vs 25079, 62933 vs 62941) | tt | sim rows |
+| startup | <= 2 us | startup.t_bias_us | 0 us: within 1% before the 10 us ramp ends | all five | sim startup |
+| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | (logic) | make dec-reset |
+| sndr, sndr_stretch, ripple_loss | >= 60 dB; stretch | model.* | not built: the model is stage 3 | | pending |
+| agree | <= 2 counts | agree.count_err | not built: needs the model | | pending |
+| core_width, core_area | <= 20 um | integrator.* | not built: the core is not drawn yet | | pending |
+| dec_bench | 0 words | dec_tb.failures | not built: needs the model | | pending |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow is stage 3 | | pending |
+| overrange_recovery (project row) | <= 256 LSB | overrange.row2_err_lsb | 2.7 LSB (row 1 100 mV above VMAX reads 65534) | tt | sim overrange |
+
+Other figures (design benches, `benches/design.toml`, schematic): R_on of the VIN switch 16.7 kOhm worst at
+ss_cold (tau 0.33 ns); comparator decision 3.0 ns at ss_cold; phase non-overlap 1.10-2.72 ns; OTA gain at
++/-0.47 V at least 67.8 dB over 20 mismatch samples; input-referred noise per sample about 2.2 mV at tt
+(an estimate from .noise, over its 1.0 mV budget). docs/runs.md records them.
 
 ## Set-up and the two commands
 
