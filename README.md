@@ -45,34 +45,35 @@ VIN ->[ integrator: 2 Cs, 2 Ci MIM |-->| tail latch|-->| wake counter|-- BIT
 ## Results
 
 Every figure is from the schematic (leaf cells' xschem netlists in ngspice 45 with the sky130A models and
-estimated wire loads; nothing is extracted yet) and names the run that made it: `signoff sim
-signoff/altcolsd.toml BENCH` at the corners given, on the sources of this commit (sim runs of
-2026-12-20). CI's `signoff run` runs every one of them again at every corner the row names and judges it.
+estimated wire loads; nothing is extracted yet). The rows' figures were made by the CI run of 2026-12-20:
+`.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/altcolsd.toml` ended SIGNOFF OPEN
+with 12 of 19 rows passed and the other 7 on the pending list (the parts not built yet); the circuits and
+benches are those of this commit. The range in brackets is over the corners the row names.
 
-| row (specification) | limit | figure | worst | corners | run |
-|---|---|---|---|---|---|
-| settle | <= 45 ns | settle.t_settle_ns | 34.1 ns at ff_hot (21.9-34.1) | all five | sim settle |
-| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 62.6 deg at ff_cold (62.6-65.2) | all five | sim stb |
-| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 67.8 deg at ff_cold (67.8-80.1) | all five | sim stb |
-| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.1 dB, sample 15 (54.1-102.7) | tt | sim psrr --samples 20 |
-| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five | sim wake |
-| i_active | <= 120 uA | power.i_active_ua | 42.8 uA (I(VDDA) 40.8 + I(IBIAS) 2.0; pixel 10.1 apart) | tt | sim power |
-| i_pd | <= 2 uA | pd.i_pd_ua | 0.047 uA (VDDA 0.042 + IBIAS 0.005) | ff_hot | sim pd |
-| conversion | <= 256 LSB | column.word_err_lsb | 201 LSB at ff_cold (16.1-201) | all five | sim column |
-| conversion_rows | <= 256 LSB | rows.word_err_lsb | 37.8 LSB (rows at 0.038, 0.382, 0.962: 2574 vs 2611.2, 25041 vs 25079, 62933 vs 62941) | tt | sim rows |
-| startup | <= 2 us | startup.t_bias_us | 0 us: within 1% before the 10 us ramp ends | all five | sim startup |
-| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | (logic) | make dec-reset |
-| sndr, sndr_stretch, ripple_loss | >= 60 dB; stretch | model.* | not built: the model is stage 3 | | pending |
-| agree | <= 2 counts | agree.count_err | not built: needs the model | | pending |
-| core_width, core_area | <= 20 um | integrator.* | not built: the core is not drawn yet | | pending |
-| dec_bench | 0 words | dec_tb.failures | not built: needs the model | | pending |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow is stage 3 | | pending |
-| overrange_recovery (project row) | <= 256 LSB | overrange.row2_err_lsb | 2.7 LSB (row 1 100 mV above VMAX reads 65534) | tt | sim overrange |
+| row (specification) | limit | figure | worst, CI run | corners |
+|---|---|---|---|---|
+| settle | <= 45 ns | settle.t_settle_ns | 33.0 ns at ff_hot (21.4-33.0) | all five |
+| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 62.6 deg at ff_cold (62.6-65.2) | all five |
+| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 67.8 deg at ff_cold (67.8-80.1) | all five |
+| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.1 dB, sample 15 (54.1-102.7) | tt |
+| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five |
+| i_active | <= 120 uA | power.i_active_ua | 42.8 uA (I(VDDA) 40.8 + I(IBIAS) 2.0; the pixel's 10.1 apart) | tt |
+| i_pd | <= 2 uA | pd.i_pd_ua | 0.047 uA (VDDA 0.042 + IBIAS 0.005) | ff_hot |
+| conversion | <= 256 LSB | column.word_err_lsb | 201 LSB at ff_cold (16.1-201; tt 16.4) | all five |
+| conversion_rows | <= 256 LSB | rows.word_err_lsb | 37.8 LSB (0.038, 0.382, 0.962 of the span: 2574 vs 2611.2, 25041 vs 25079, 62933 vs 62941) | tt |
+| startup | <= 2 us | startup.t_bias_us | 0 us: within 1% before the 10 us ramp ends | all five |
+| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | (logic, Icarus) |
+| overrange_recovery (project row) | <= 256 LSB | overrange.row2_err_lsb | 2.7 LSB (row 1, 100 mV above VMAX, reads 65534) | tt |
+| sndr; stretch: sndr_stretch, ripple_loss | >= 60 dB | model.* | not built: the model is stage 3 (pending) | |
+| agree | <= 2 counts | agree.count_err | not built: needs the model (pending) | |
+| core_width; stretch: core_area | <= 20 um | integrator.* | not built: the core is not drawn yet (pending) | |
+| dec_bench | 0 words | dec_tb.failures | not built: needs the model (pending) | |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow is stage 3 (pending) | |
 
 Other figures (design benches, `benches/design.toml`, schematic): R_on of the VIN switch 16.7 kOhm worst at
-ss_cold (tau 0.33 ns); comparator decision 3.0 ns at ss_cold; phase non-overlap 1.10-2.72 ns; OTA gain at
+ss_cold (tau 0.33 ns); comparator decision 3.0 ns at ss_cold; phase non-overlap 1.10-2.45 ns in the running column (CI, wake); OTA gain at
 +/-0.47 V at least 67.8 dB over 20 mismatch samples; input-referred noise per sample about 2.2 mV at tt
-(an estimate from .noise, over its 1.0 mV budget). docs/runs.md records them.
+(an estimate from .noise, over its 1.0 mV budget). docs/runs.md records them (sim runs, signoff sim).
 
 ## Set-up and the two commands
 
@@ -86,7 +87,9 @@ with it; `.ci/run` installs what else is missing):
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on each configuration in
 signoff/, and prints signoff/pending. It needs the project's sign-off command `signoff`, which judges every
 row of the specification; only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-signoff/pending the verdict is SIGNOFF OPEN. CI_TIME_LINE
+signoff/pending the verdict is SIGNOFF OPEN. Measured CI time: 1862 s (31 minutes) on 8 cores, of which
+the rows bench alone takes about 25 minutes; the whole run is about 150 CPU-minutes, so a 2-core
+machine needs about 80 minutes (an estimate from the CPU time, not measured).
 
 Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch samples), `ron` (R4),
 `design-runs` (the block benches no row judges), `plots` (the two PNGs below; needs matplotlib).
@@ -97,7 +100,8 @@ Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch 
 
 ![three rows](docs/rows.png)
 
-Both come from `make plots` (tools/plots.py over the benches waves and rows at tt, schematic).
+Both were drawn by tools/plots.py from runs of the benches waves and rows at tt (schematic), the runs
+that `make plots` repeats.
 
 ## Where things are
 
