@@ -11,7 +11,8 @@
 * 2 Cs VIN, is sqrt(kT / Cs) at the input (R7). Printed: ota_in_mv, ktc_in_mv, total_in_mv (rms).
 * Bench-only DC paths: noiseless 1 GOhm resistors from the summing nodes to vcmi. Not counted: the OTA's
 * flicker noise below 1 MHz (in the signal band it adds to the input directly), the switches' own noise,
-* the bias and references.
+* the bias and references. Cs and Ci are taken at their tt values (19.8 and 59.4 fF) at every corner; the
+* cap corners move both by the same share, so the ratio holds and kT/Cs is off by that share (about 10%).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 vdda vdda 0 {vdd}

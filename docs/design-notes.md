@@ -99,11 +99,15 @@ corner named) unless a note says otherwise.
    Cause: numerical, not the circuit: with trapezoidal integration the solver stepped 0.17 ns over the
    latch's 0.3 ns decision and the latch nodes rang; alone, with the same inputs and clock edge, the
    comparator decided right. Fix: gear integration in the whole-column decks (one row then reads 16-31 LSB
-   at four corners and 201 LSB at ff_cold, run col5).
+   at four corners and 201 LSB at ff_cold; signoff sim column at the five corners, and the CI run).
 3. The pixel's replica, first drawn diode-connected, put VIN 30 mV above the wanted level (0.660 of the span
    instead of 0.618, next to the simple fraction 2/3 that finding R8 warns of). Cause: the replica's Vds was
    its Vgs, the real follower's is 2.3 V, and the 5 V device's output conductance moved Vgs by 30 mV. Fix:
    a bench servo holds the replica's drain near the pixel supply: VIN lands at 0.6174 of the span.
+4. The logic would not run as two d_cosim instances (col_logic in the column, coef_gen on the bench).
+   Symptom: "This VVP simulation has already run and can not be reused". Cause: ngspice's Icarus interface
+   runs one Icarus engine per simulation. Fix: one wrapper, rtl/altcolsd_logic.sv, holds both; in silicon
+   coef_gen stays once at the array's edge.
 
 ## noise estimate
 
@@ -111,3 +115,10 @@ corner named) unless a note says otherwise.
    the band where the bench's 1 GOhm DC paths leave the loop open (noise gain = the OTA's open-loop gain),
    and ngspice's onoise_total is already an rms voltage, not a power (taking its square root again).
    Fix: integrate from 1 MHz, where the loop is closed, and use onoise_total as it is: 2.2 mV at tt.
+
+## OTA DC bench under mismatch (make r3)
+
+1. The first mismatch run of ota_dc swept the input over +/-1.5 mV, narrower than a sample's input
+   offset, so the swing could fall outside the sweep; widened to +/-25 mV in 2 uV steps it took 7 minutes a
+   sample. Fix: +/-20 mV in 5 uV steps (about 43 points inside the +/-0.47 V swing at 72 dB): 20 samples in
+   about 15 minutes on 3 cores.
