@@ -57,7 +57,7 @@ test: all logic-test
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
 SIM := signoff sim
-.PHONY: rows column r3 ron design-runs plots
+.PHONY: rows column r3 ron design-runs plots crossings
 # the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
 rows: all
 	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
@@ -65,9 +65,15 @@ rows: all
 column: all
 	$(SIM) signoff/altcolsd.toml column --corner tt --out build/runs/column -j 1
 
-# design review R3: output CM error and OTA gain at +/-0.47 V over 20 fixed-seed mismatch samples (tt)
+# design review R3: OTA gain, output CM error and headroom at full swing over 20 fixed-seed mismatch samples (tt)
 r3: all
-	$(SIM) benches/design.toml ota_dc_mm --corner tt --samples 20 --out build/runs/r3 -j 4
+	$(SIM) signoff/altcolsd.toml headroom --corner tt --samples 20 --out build/runs/r3 -j 4
+
+# design review T3: each block's shortest bench at the crossings of the locked corners (benches/design.toml)
+CROSSINGS := x_ss_rclow_hot,x_ss_rclow_cold,x_ff_rchigh_cold,x_ff_rchigh_cold_lv,x_ff_hot_lv,x_ss_cold_trough,x_ss_hot_trough
+crossings: all
+	for b in headroom stb settle startup cmp phases ron; do \
+	  $(SIM) benches/design.toml $$b --corner $(CROSSINGS) --out build/runs/crossings/$$b -j 4 || exit 1; done
 
 # design review R4: R_on of the VIN switch against VIN at ss_cold
 ron: all
@@ -78,11 +84,10 @@ design-runs: all
 	$(SIM) benches/design.toml cmp --corner ss_cold,ss_hot,ff_cold --out build/runs/cmp -j 3
 	$(SIM) benches/design.toml phases --corner tt,ss_cold,ff_cold --out build/runs/phases -j 3
 	$(SIM) benches/design.toml bias_pd --corner tt,ff_hot --out build/runs/bias_pd -j 2
-	$(SIM) benches/design.toml ota_dc --corner tt,ss_cold --out build/runs/ota_dc -j 2
 
 # the datasheet's plots (needs matplotlib): integrator outputs and BIT, and the three rows' words
 plots: all
 	$(SIM) benches/design.toml waves --corner tt --out build/runs/waves -j 1
-	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../docs/waves.png
+	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../doc/waves.png
 	test -f build/runs/rows/spec/rows/tt/rows.dat || $(MAKE) rows
-	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../docs/rows.png
+	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../doc/rows.png

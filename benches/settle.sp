@@ -4,12 +4,12 @@
 * (testbed.inc, with the bias cell's x5 IBIAS mirror as the follower's load, so the column line's kick and
 * recovery are in the step, finding R6). BIT is forced from the bench to pick the DAC level. Between tests
 * RST holds the integrator cleared while the pixel moves; each test is one clean cycle:
-*   A: VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs / Ci)(VIN - VMIN), about +0.46 V
-*   B: VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.46 V
-*   C: VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.23 V  (switches near mid-scale, finding R4)
-*   D: VIN at 0.9 V, DAC VMIN: about +0.23 V
+*   A: VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs / Ci)(VIN - VMIN), about +0.35 V
+*   B: VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.35 V
+*   C: VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.17 V  (switches near mid-scale, finding R4)
+*   D: VIN at 0.9 V, DAC VMIN: about +0.17 V
 * t_settle_ns: from P2's rise, the last moment the differential output is more than 0.1% of the full-scale
-* step (0.1% of 0.467 V) away from its value at the end of phi2; the worst of the four tests.
+* step (0.1% of 0.35 V at g = 1/4) away from its value at the end of phi2; the worst of the four tests.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include inc/testbed.inc
 .include ../spice/integrator.spice
@@ -35,7 +35,7 @@ save OUTP OUTN P2 VDDA
 run
 let vth = 0.5*v(VDDA)[length(v(VDDA))-1]
 let vod = v(OUTP) - v(OUTN)
-let tol = 0.001*0.467
+let tol = 0.001*0.35
 meas tran ta0 when v(P2)=$&vth rise=1 td=3.0u
 meas tran ta1 when v(P2)=$&vth fall=1 td=$&ta0
 meas tran tb0 when v(P2)=$&vth rise=1 td=5.0u

@@ -10,29 +10,29 @@
 * with DM/CM sums and differences of the two halves in place of the single-ended values.
 * Four copies of the integrator network: phi2 (integrating: Cs's right plate on the summing node)
 * and phi1 (hold: Cs's right plate on vcmi, only Ci on the summing node), each for DM and CM.
-* Switches are kit nfet_01v8_lvt W=1 L=0.15, on with the gate at vdd and off at 0 V.
+* Each copy is biased by its own bias cell (IB_OTA, IB_CMFB and VCMO, as in the column; design review
+* T3), whose IBIAS pin takes 2 uA from a kit PMOS mirror and whose ICOL pin sinks the column load
+* from a 0.9 V bench source. Switches are kit nfet_01v8_lvt W=1 L=0.15, on with the gate at vdd and off at 0 V.
 * Phase margin = 180 + phase(T) at the last fall of |T| through 1; pm_dm_deg and pm_cm_deg are the
-* lower of phi1 and phi2. headroom_min_v is the smallest Vds - Vdsat of tail, input pair, fold sinks,
-* NMOS and PMOS cascodes and output sources (hd_*_v each) at the corner's supply (1.62 V at ss, not
-* the 1.595 V ripple trough). dc_gain_db: (OUTP-OUTN)/(INP-INN) at 1 kHz in the phi2 network.
+* lower of phi1 and phi2. dc_gain_db: (OUTP-OUTN)/(INP-INN) at 1 kHz in the phi2 network.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param kv=1 ki=0
 
 vdda vdda 0 {vdd}
-* references from the bench: vcmi = VMIN = 0.55 V, vcmo from the bias cell (gates only)
 vvmin vmin 0 0.55
-vvcmo vcmo 0 0.8
+vicol icol 0 0.9
+vpd pd 0 0
 
-* ---- kit PMOS mirror feeding 2 uA into each IB pin (the bias cell's output devices)
+* ---- IBIAS: 2 uA reference into a kit PMOS diode on the bench's own supply; each copy mirrors it 1:1
+vbg vbg 0 {vdd}
 iref bref 0 2u
-xbr vdda bref bref vdda sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbr bref bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ---- one integrator network with its probe pair; ph2=1: phi2, ph2=0: phi1; sg: phase of the n probe
-.subckt loop vdda vss vmin vcmo bref ph2=1 sg=180
-* bias mirror outputs for this copy
-xbo vdda bref ibo vdda sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc vdda bref ibc vdda sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt loop vdda vss vmin vbg bref icol pd ph2=1 sg=180
+* this copy's bias cell, its IBIAS from the bench mirror
+xmbo ibias bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xbias vdda vss pd ibias icol vcmo ibo ibc bias
 vg2 g2 0 {vdd*ph2}
 vg1 g1 0 {vdd*(1-ph2)}
 xdut vdda vss inp inn op on cmc ibo ota
@@ -42,13 +42,19 @@ vpp lp op dc 0 ac {kv}
 vpn ln on dc 0 ac {kv} {sg}
 ipp 0 lp dc 0 ac {ki}
 ipn 0 ln dc 0 ac {ki} {sg}
-* Ci, 3 units a side: OUTP to INN, OUTN to INP (top plate c0 on the output)
+* Ci, 4 units a side: OUTP to INN, OUTN to INP (top plate c0 on the output); Cc, 2 units from each output to VSS
 xci1 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xci2 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xci3 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci4 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xci4 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xci5 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xci6 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xci7 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xci8 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcc1 lp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcc2 lp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcc3 ln vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcc4 ln vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Cs, one unit a side, left plate lu/ll driven from vmin through a switch (on in both phases:
 * the reference in phi2, the input in phi1; both at the 0.55 V level here)
 xcsu lu ru sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
@@ -77,58 +83,20 @@ cwp lp vss 10f
 cwn ln vss 10f
 .ends loop
 
-xdm2 vdda 0 vmin vcmo bref loop ph2=1 sg=180
-xcm2 vdda 0 vmin vcmo bref loop ph2=1 sg=0
-xdm1 vdda 0 vmin vcmo bref loop ph2=0 sg=180
-xcm1 vdda 0 vmin vcmo bref loop ph2=0 sg=0
+xdm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=180
+xcm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=0
+xdm1 vdda 0 vmin vbg bref icol pd loop ph2=0 sg=180
+xcm1 vdda 0 vmin vbg bref icol pd loop ph2=0 sg=0
 
 .control
 set noaskquit
 op
 let op_vcm_out_v = (v(xdm2.op) + v(xdm2.on))/2
 let op_vcm_in_v = (v(xdm2.inp) + v(xdm2.inn))/2
-* headroom (finding R5): Vds - Vdsat of tail, input pair, fold sinks, cascodes and output sources
-let h1 = abs(@m.xdm2.xdut.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdm2.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-let h2 = abs(@m.xdm2.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdm2.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h3 = abs(@m.xdm2.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdm2.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h4 = abs(@m.xdm2.xdut.xmn1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdm2.xdut.xmn1a.msky130_fd_pr__nfet_01v8[vdsat])
-let h5 = abs(@m.xdm2.xdut.xmn1b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdm2.xdut.xmn1b.msky130_fd_pr__nfet_01v8[vdsat])
-let h6 = abs(@m.xdm2.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdm2.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vdsat])
-let h7 = abs(@m.xdm2.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdm2.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vdsat])
-let h8 = abs(@m.xdm2.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdm2.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])
-let h9 = abs(@m.xdm2.xdut.xmp2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdm2.xdut.xmp2b.msky130_fd_pr__pfet_01v8[vdsat])
-let h10 = abs(@m.xdm2.xdut.xmp3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdm2.xdut.xmp3a.msky130_fd_pr__pfet_01v8[vdsat])
-let h11 = abs(@m.xdm2.xdut.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdm2.xdut.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h12 = abs(@m.xdm2.xdut.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdm2.xdut.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hv = vector(12)
-let hv[0] = h1
-let hv[1] = h2
-let hv[2] = h3
-let hv[3] = h4
-let hv[4] = h5
-let hv[5] = h6
-let hv[6] = h7
-let hv[7] = h8
-let hv[8] = h9
-let hv[9] = h10
-let hv[10] = h11
-let hv[11] = h12
-let headroom_min_v = vecmin(hv)
+let op_vcmo_v = v(xdm2.vcmo)
 echo "op_vcm_out_v = $&op_vcm_out_v"
 echo "op_vcm_in_v = $&op_vcm_in_v"
-echo "headroom_min_v = $&headroom_min_v"
-echo "hd_mt_v = $&h1"
-echo "hd_m1_v = $&h2"
-echo "hd_m2_v = $&h3"
-echo "hd_mn1a_v = $&h4"
-echo "hd_mn1b_v = $&h5"
-echo "hd_mn2a_v = $&h6"
-echo "hd_mn2b_v = $&h7"
-echo "hd_mp2a_v = $&h8"
-echo "hd_mp2b_v = $&h9"
-echo "hd_mp3a_v = $&h10"
-echo "hd_mp4a_v = $&h11"
-echo "hd_mp4b_v = $&h12"
+echo "op_vcmo_v = $&op_vcmo_v"
 
 * ---- run 1: voltage injection
 ac dec 40 1k 10g

@@ -117,10 +117,10 @@ C {devices/lab_pin.sym} 880 -600 0 0 {name=l27 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {NMOS diode, W/L=1/4: moderate inversion at 2 uA, long L for low lambda} 1050 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M2
-W=1
+W=4
 L=4
-nf=1
-mult=4
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 920 -430 0 1 {name=l29 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l30 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l31 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {K=4 units of M1 (mult=4): its source sits on R} 1050 -420 0 0 0.2 0.2 {}
+T {K=4 units of M1, drawn as 4 fingers: its source sits on R} 1050 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 920 -170 0 0 {name=R1
 W=0.35
 L=57
@@ -184,8 +184,27 @@ C {devices/lab_pin.sym} 1820 -830 0 1 {name=l41 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l42 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 T {2 uA to the CMFB's NMOS diode} 1950 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=M7
 W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l44 sig_type=std_logic lab=vm1}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l45 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l46 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=l47 sig_type=std_logic lab=VDDA}
+T {vcmo divider, PD switch (PMOS half, gate PD): 2/0.5, its drop under 1 mV} 1950 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M8
+W=0.5
 L=4
 nf=1
 mult=1
@@ -198,30 +217,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l44 sig_type=std_logic lab=VCMO}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l45 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l46 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1820 -600 0 1 {name=l47 sig_type=std_logic lab=VDDA}
-T {half of M3: about 1 uA into the vcmo diode} 1950 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=M8
-W=0.7
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l48 sig_type=std_logic lab=VCMO}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l50 sig_type=std_logic lab=VCMO}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {vcmo diode W/L=0.7/4: Vth + Vov = 0.785-0.802 V over the corners; the large Vov rises with T and cancels Vth's fall} 1950 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l49 sig_type=std_logic lab=vm2}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l50 sig_type=std_logic lab=vm2}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l51 sig_type=std_logic lab=VCMO}
+T {vcmo divider, lower diode 0.5/4 LVT PMOS in a well of its own (bulk on its source, VCMO): with M20 it sets VCMO = VDDA/2 within 3 mV, the centre of the OTA's output range at every corner and supply (design review T3: the old diode stack on the core current gave 0.74-0.90 V); 0.08-1.4 uA} 1950 -420 0 0 0.2 0.2 {}
 T {Start-up (off once vn is up) and PD clamps} 2640 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1000 0 0 {name=M11
 W=0.42
@@ -396,10 +396,10 @@ C {devices/lab_pin.sym} 3580 -800 0 0 {name=l86 sig_type=std_logic lab=nib}
 C {devices/lab_pin.sym} 3620 -800 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {IBIAS diode, 2 uA: long L for output resistance of the copy} 3750 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -600 0 0 {name=M17
-W=2
+W=10
 L=4
-nf=1
-mult=5
+nf=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 3620 -630 0 1 {name=l88 sig_type=std_logic lab=ICOL}
 C {devices/lab_pin.sym} 3620 -570 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3580 -600 0 0 {name=l90 sig_type=std_logic lab=nib}
 C {devices/lab_pin.sym} 3620 -600 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {x5 (mult=5): 10 uA column load, saturated from 0.3 V; L=4: rout about 2 MOhm} 3750 -620 0 0 0.2 0.2 {}
+T {x5 (5 fingers of M16): 10 uA column load, saturated from 0.3 V; L=4: rout about 2 MOhm} 3750 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -400 0 0 {name=M18
 W=0.42
 L=0.5
@@ -433,3 +433,60 @@ C {devices/lab_pin.sym} 3620 -370 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l94 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {PD: mirror gate to VSS} 3750 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M20
+W=0.5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l1087 sig_type=std_logic lab=VCMO}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l1088 sig_type=std_logic lab=vm1}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l1089 sig_type=std_logic lab=VCMO}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l1090 sig_type=std_logic lab=vm1}
+T {vcmo divider, upper diode: the twin of M8 in a well of its own (bulk on its source), so the two split VDDA in half} 1950 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M21
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l1091 sig_type=std_logic lab=vm2}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l1092 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l1093 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l1094 sig_type=std_logic lab=VSS}
+T {PD switch of the divider, NMOS half (pdb low in PD); W=2 so its drop is under 1 mV at 1.4 uA} 1950 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M22
+W=3
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l1095 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l1096 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l1097 sig_type=std_logic lab=VCMO}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l1098 sig_type=std_logic lab=VSS}
+T {VCMO decoupling, an nfet gate of about 100 fF to VSS: holds VCMO against the DDA pairs gate coupling (CM phase margin +5 deg at ff, -40 C)} 1950 380 0 0 0.2 0.2 {}

@@ -14,16 +14,16 @@ C {devices/opin.sym} -400 -800 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -400 -760 0 0 {name=p7 lab=CMC}
 C {devices/ipin.sym} -400 -720 0 0 {name=p8 lab=IB}
 T {Ports, in order: VDDA VSS INP INN OUTP OUTN CMC IB.  OUTP - OUTN = +A (INP - INN).} -400 -1170 0 0 0.2 0.2 {}
-T {INP INN: summing nodes, CM 0.55 V (vcmi).  OUTP OUTN: CM 0.80 V (vcmo), 0.57-1.03 V each.} -400 -1148 0 0 0.2 0.2 {}
+T {INP INN: summing nodes, CM 0.55 V (vcmi).  OUTP OUTN: CM at VCMO (VDDA/2), +/-0.175 V each at full swing (g = 1/4).} -400 -1148 0 0 0.2 0.2 {}
 T {CMC: from cmfb, gate of the PMOS CM-correction sources MP3A/B; CMC up = less current = output CM down.} -400 -1126 0 0 0.2 0.2 {}
 T {IB: 2 uA into the NMOS diode MB0 (0.6-0.8 V); every bias} -400 -1104 0 0 0.2 0.2 {}
-T {comes from it, so IB = 0 (PD) leaves no current. Current at tt: 2 (IB) + 2 + 1 + 1 (bias) + 8 (tail) + 2 x 3.6 = 21.6 uA.} -400 -1082 0 0 0.2 0.2 {}
-T {Units: NMOS 2/4 um per 1 uA, PMOS 4/2 um per 1 uA (Vdsat about 0.1 V, long L for ratio accuracy and mismatch).} -400 -1060 0 0 0.2 0.2 {}
+T {comes from it, so IB = 0 (PD) leaves no current. Current at tt: 2 (IB) + 2 + 1 + 1 (bias) + 8 (tail) + 2 x 4 = 22 uA.} -400 -1082 0 0 0.2 0.2 {}
+T {Matched devices are drawn as one device with nf fingers and its whole width (design review T10). Sizes hold every output device 0.075 V or more above Vdsat at full swing over the corners and their crossings at the 1.595 V ripple trough (headroom bench).} -400 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MB0
-L=4
-W=2
-nf=1
-mult=2
+L=3
+W=8
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 20 -1030 0 1 {name=l9 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l11 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MB0: IB diode, 2 NMOS units (2 uA); its gate feeds every NMOS current source; large area for ratio matching} 130 -1020 0 0 0.2 0.2 {}
+T {MB0: IB diode, W/L 8/3 in 2 fingers (2 uA); L=3 like the fold sinks it mirrors: shorter than 4 for a smaller fold-node capacitance (phase margin), long enough for the ratio} 130 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1000 0 0 {name=MB1
-L=4
-W=2
-nf=1
-mult=2
+L=3
+W=8
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1520 -970 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l15 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {MB1: 2 uA into the PMOS diode MB2} 1630 -1020 0 0 0.2 0.2 {}
+T {MB1: 2 uA into the PMOS diode MB2; same W/L as MB0} 1630 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -840 0 0 {name=MB2
 L=2
-W=4
-nf=1
-mult=2
+W=8
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 20 -810 0 1 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -870 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 -840 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -840 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {MB2: vbp diode, 2 PMOS units (2 uA)} 130 -860 0 0 0.2 0.2 {}
+T {MB2: vbp diode, W/L 8/2 in 2 fingers (2 uA)} 130 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -840 0 0 {name=MB3
-L=4
-W=2
+L=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,10 +98,10 @@ C {devices/lab_pin.sym} 1520 -870 0 1 {name=l21 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1520 -810 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -840 0 0 {name=l23 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1520 -840 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {MB3: 1 uA through the vcp generator MB4/MB4B} 1630 -860 0 0 0.2 0.2 {}
+T {MB3: 1 uA through the vcp generator MB4/MB4B; half of MB0} 1630 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -680 0 0 {name=MB4
-L=1
-W=3
+L=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,10 +118,10 @@ C {devices/lab_pin.sym} 20 -650 0 1 {name=l25 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l26 sig_type=std_logic lab=vcpx}
 C {devices/lab_pin.sym} -20 -680 0 0 {name=l27 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 20 -680 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {MB4: vcp diode: a quarter of MP4 at a quarter of its current, so its |Vgs| is MP4's} 130 -700 0 0 0.2 0.2 {}
+T {MB4: vcp diode: a quarter of MP4 (1.5/0.5 against 6/0.5) at a quarter of its current, so its |Vgs| is MP4's} 130 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -680 0 0 {name=MB4B
 L=4
-W=0.42
+W=1.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1520 -650 0 1 {name=l29 sig_type=std_logic lab=vcpx}
 C {devices/lab_pin.sym} 1520 -710 0 1 {name=l30 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1480 -680 0 0 {name=l31 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1520 -680 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-T {MB4B: self-cascode: narrow long PMOS in triode under MB4; its Vds (~0.35 V) becomes the Vds of MP2/MP3} 1630 -700 0 0 0.2 0.2 {}
+T {MB4B: self-cascode: long LVT PMOS (1.3/4) in triode under MB4; its Vds becomes the Vds of MP2/MP3. W=1.3 (0.42 first) moves 0.1-0.2 V from MP2/MP3 to MP4 at 105 C, where MP4 left saturation} 1630 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -520 0 0 {name=MB5
 L=2
 W=4
@@ -160,8 +160,8 @@ C {devices/lab_pin.sym} -20 -520 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -520 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 T {MB5: 1 uA into the vcn generator MB6/MB6B} 130 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -520 0 0 {name=MB6
-L=1
-W=1
+L=0.5
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,10 +178,10 @@ C {devices/lab_pin.sym} 1520 -550 0 1 {name=l37 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l38 sig_type=std_logic lab=vcnx}
 C {devices/lab_pin.sym} 1480 -520 0 0 {name=l39 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1520 -520 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {MB6: vcn diode: a quarter of MN2 at a quarter of its current, so its Vgs is MN2's} 1630 -540 0 0 0.2 0.2 {}
+T {MB6: vcn diode: MN2's density at half its W/L (0.5/0.5 against 4/0.5 at a quarter of the current), so its Vgs is MN2's plus a little} 1630 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=MB6B
 L=9
-W=0.42
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,12 +198,12 @@ C {devices/lab_pin.sym} 20 -390 0 1 {name=l41 sig_type=std_logic lab=vcnx}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -360 0 0 {name=l43 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {MB6B: self-cascode: narrow long NMOS in triode under MB6; its Vds (~0.31 V) becomes the fold-node voltage} 130 -380 0 0 0.2 0.2 {}
+T {MB6B: self-cascode: long NMOS (0.8/9) in triode under MB6; its Vds becomes the fold-node voltage. W=0.8 (0.42 first) lowers the fold node at 105 C, where MN2 left saturation; the fold sinks keep 0.075 V at -40 C} 130 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=MT
 L=2
-W=4
-nf=1
-mult=8
+W=32
+nf=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -218,11 +218,11 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=l45 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1520 -390 0 1 {name=l46 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1480 -360 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1520 -360 0 1 {name=l48 sig_type=std_logic lab=VDDA}
-T {MT: tail 8 uA (8 units); 0.20 V of margin at ss_cold, 1.62 V} 1630 -380 0 0 0.2 0.2 {}
+T {MT: tail 8 uA, W/L 32/2 in 8 fingers; 0.16 V of margin at ss, -40 C, 1.595 V} 1630 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
 L=1
 W=24
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -238,11 +238,11 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l49 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l50 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l51 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {M1: input pair: LVT to sit at a 0.55 V input CM; wide for weak inversion (low |Vgs|, gm ~60 uS at 4 uA); bulk on VDDA keeps the tail node's well capacitance off the CM loop} 130 -220 0 0 0.2 0.2 {}
+T {M1: input pair, 24/1 in 4 fingers (common centroid with M2): LVT to sit at a 0.55 V input CM; wide for weak inversion (low |Vgs|, gm ~60 uS at 4 uA); bulk on VDDA keeps the tail node's well capacitance off the CM loop} 130 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=M2
 L=1
 W=24
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,10 +260,10 @@ C {devices/lab_pin.sym} 1480 -200 0 0 {name=l55 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 T {M2: input pair, matched to M1} 1630 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MN1A
-L=4
-W=2
-nf=1
-mult=8
+L=3
+W=32
+nf=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -278,12 +278,12 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l57 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l59 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {MN1A: fold sink 8 uA = tail/2 + output branch ~3.7 uA (8 units)} 130 -60 0 0 0.2 0.2 {}
+T {MN1A: fold sink 8 uA = tail/2 + output branch ~4 uA; W/L 32/3 in 8 fingers: low Vdsat (0.1-0.2 V) and a small drain (fold-node pole)} 130 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -40 0 0 {name=MN1B
-L=4
-W=2
-nf=1
-mult=8
+L=3
+W=32
+nf=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1480 -40 0 0 {name=l63 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1520 -40 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {MN1B: fold sink, matched to MN1A} 1630 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN2A
-L=1
+L=0.5
 W=4
 nf=1
 mult=1
@@ -318,9 +318,9 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l65 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l66 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l67 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {MN2A: NMOS cascode: INP side drives OUTN (INP up, less M1 current, OUTN down); L=1 for gain} 130 100 0 0 0.2 0.2 {}
+T {MN2A: NMOS cascode 4/0.5: INP side drives OUTN (INP up, less M1 current, OUTN down); short L keeps its Cgs off the fold node (DM phase margin 73 deg at tt against 64 at L=1)} 130 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 120 0 0 {name=MN2B
-L=1
+L=0.5
 W=4
 nf=1
 mult=1
@@ -341,9 +341,9 @@ C {devices/lab_pin.sym} 1520 120 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {MN2B: NMOS cascode, matched to MN2A} 1630 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MP2A
 L=2
-W=4.8
+W=4.2
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -358,12 +358,12 @@ C {devices/lab_pin.sym} 20 310 0 1 {name=l73 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l74 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {MP2A: fixed output source 2.2 uA (2 x 1.2 units): the larger part of the branch} 130 260 0 0 0.2 0.2 {}
+T {MP2A: fixed output source 4.2/2, about 1.2 uA: the smaller part of the branch, so that the CM loop sets most of it} 130 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 280 0 0 {name=MP2B
 L=2
-W=4.8
+W=4.2
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 1520 280 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 T {MP2B: fixed output source, matched to MP2A} 1630 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MP3A
 L=1
-W=2.4
+W=4.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,10 +398,10 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l81 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l83 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-T {MP3A: CM correction source, 1.2/2 of cmfb's MPY: ~1.4 uA at balance, 0-3.6 uA range; L=1 for matching (supply ripple of CMC turns into DM through MP3A/B mismatch)} 130 420 0 0 0.2 0.2 {}
+T {MP3A: CM correction source 4.8/1, 1.2 times cmfb's MPY: about 3 uA at balance; carrying most of the branch raises the CM loop gain. L=1: longer devices here and in MPY lower the CMC pole (CM margin 33-43 deg at L=2)} 130 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MP3B
 L=1
-W=2.4
+W=4.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -420,8 +420,8 @@ C {devices/lab_pin.sym} 1480 440 0 0 {name=l87 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1520 440 0 1 {name=l88 sig_type=std_logic lab=VDDA}
 T {MP3B: CM correction source, matched to MP3A} 1630 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MP4A
-L=1
-W=12
+L=0.5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -438,10 +438,10 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l89 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l90 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l91 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-T {MP4A: PMOS cascode ~3.7 uA: LVT so that vcp stays well above MB3's Vdsat; wide for a low Vdsat at the top of the swing} 130 580 0 0 0.2 0.2 {}
+T {MP4A: PMOS cascode 6/0.5 LVT, ~4 uA: short L keeps its Cgs off node pa; LVT so that vcp stays well above MB3's Vdsat} 130 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MP4B
-L=1
-W=12
+L=0.5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

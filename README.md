@@ -73,7 +73,7 @@ benches are those of this commit. The range in brackets is over the corners the 
 Other figures (design benches, `benches/design.toml`, schematic): R_on of the VIN switch 16.7 kOhm worst at
 ss_cold (tau 0.33 ns); comparator decision 3.0 ns at ss_cold; phase non-overlap 1.10-2.45 ns in the running column (CI, wake); OTA gain at
 +/-0.47 V at least 67.8 dB over 20 mismatch samples; input-referred noise per sample about 2.2 mV at tt
-(an estimate from .noise, over its 1.0 mV budget). docs/runs.md records them (sim runs, signoff sim).
+(an estimate from .noise, over its 1.0 mV budget). doc/runs.md records them (sim runs, signoff sim).
 
 ## Set-up and the two commands
 
@@ -96,9 +96,9 @@ Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch 
 
 ## Plots
 
-![integrator outputs and BIT](docs/waves.png)
+![integrator outputs and BIT](doc/waves.png)
 
-![three rows](docs/rows.png)
+![three rows](doc/rows.png)
 
 Both were drawn by tools/plots.py from runs of the benches waves and rows at tt (schematic), the runs
 that `make plots` repeats.
@@ -111,5 +111,5 @@ that `make plots` repeats.
 - `signoff/altcolsd.toml` the sign-off configuration (it includes the locked `signoff/altcolsd.limits.toml`);
   `signoff/pending` what is not met or not built yet, with what was seen.
 - `benches/design.toml` the design benches that no row judges, run by make targets.
-- `docs/design-notes.md` each design failure met (symptom, cause, fix); `docs/design-review.md` the review
-  findings and the runs that show their fixes; `docs/runs.md` the recorded make-target runs.
+- `doc/design-notes.md` each design failure met (symptom, cause, fix); `doc/design-review.md` the review
+  findings and the runs that show their fixes; `doc/runs.md` the recorded make-target runs.
