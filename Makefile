@@ -57,7 +57,7 @@ test: all logic-test
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
 SIM := signoff sim
-.PHONY: rows column r3 ron design-runs plots
+.PHONY: rows column r3 ron noise-known design-runs plots
 # the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
 rows: all
 	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
@@ -72,6 +72,11 @@ r3: all
 # design review R4: R_on of the VIN switch against VIN at ss_cold
 ron: all
 	$(SIM) benches/design.toml ron --corner ss_cold --out build/runs/ron -j 1
+
+# design review T1: the noise bench's referral on a case with a hand-computed answer (a noiseless
+# amplifier, a resistor's 4kTR as its input noise); fails when a figure is more than 3% off
+noise-known: all
+	$(SIM) benches/design.toml noise_known --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/runs/noise_known -j 1
 
 # the block benches that no row judges, at the extremes
 design-runs: all
