@@ -14,6 +14,7 @@ xbias vdda 0 pd ibias icol vcmo ib_ota ib_cmfb bias
 * the amplifier: OTA with its CMFB, in the phi2 network
 xdut vdda 0 inp inn op on cmc ib_ota ota
 xcm vdda 0 op on vcmo cmc ib_cmfb cmfb
+* not counted: the reference lines and the pixel, ideal sources here
 .include inc/phi2.inc
 .include inc/noise_refer.inc
 .control

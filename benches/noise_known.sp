@@ -22,7 +22,8 @@ ron on vcmk 1g noisy=0
 * and over f1..f2: v_X^2 = 4 k T rn f0 (atan(f2 / f0) - atan(f1 / f0)). The two sides are independent:
 * v(inp, inn)^2 = 2 v_X^2, and halved the input-referred term is sqrt(2 k T rn f0 (atan - atan)).
 * At tt (unit 2.0 fF/um2 x 3.15^2 um2 = 19.845 fF, beta 0.75, C_Leff 1.0249 pF, 300.15 K): f0 = 46.59 MHz,
-* atan(10 GHz / f0) - atan(1 MHz / f0) = 1.5447, answer 0.2442 mV; kT/Cs gives 0.4570 mV.
+* atan(10 GHz / f0) - atan(1 MHz / f0) = 1.5447, answer 0.2442 mV; kT/Cs gives 0.4570 mV. The deck reads
+* 1-2% low: the kit switches' capacitance on the summing nodes lowers beta (ideal switches: +0.4%).
 * The unit capacitor by the kit's own area formula, at the corner's cap setting:
 .param cu = {sw_cap_mim_ca*pow(3 + sw_cap_mim_dw*1e6, 2)}
 .param betak = {3*cu/(3*cu + cu)}
