@@ -5,6 +5,23 @@ corner named) unless a note says otherwise.
 
 ## bias
 
+8. VCMO from a diode stack on the core current (design review T3). Symptom: VCMO 0.74-0.90 V over the
+   crossings of process and passives; at ss with low res and cap, 105 C, the bias is 3.7 uA and VCMO
+   0.90 V, and at full swing the PMOS cascodes leave saturation (headroom -0.32 V at g = 1/3, 1.595 V).
+   Cause: the stack's Vgs follows the core current and the NMOS threshold, while the room the OTA's output
+   stacks need is shared between VDDA and VSS. Fix: VCMO = VDDA/2 from two equal LVT PMOS diodes, each in
+   a well of its own with its bulk on its source (no body effect, so they split the supply in half within
+   3 mV at every corner), cut in power-down by a switch at each end; 0.08-1.4 uA.
+9. VCMO's impedance in the CM loop. Symptom: with the divider the CM phase margin at ff, -40 C fell by
+   5 deg. Cause: the divider's node is about 0.5 MOhm, and the DDA's VCMO-side gates couple the CM signal
+   of their degenerated sources into it. Fix: an nfet gate of about 100 fF on VCMO (more gains nothing).
+10. Start-up bench, fast edge (design review T5). Symptom: with trapezoidal integration the measured
+   currents rang +/-2% from step to step after a 1-50 ns supply edge and never died out, so the figure read
+   10 us. Cause: undamped trapezoidal ringing until the slow ramp's breakpoint reset the step. Fix: gear with
+   a 5 ns maximum step, checked on three time grids (0.38-0.40 us at ss, -40 C).
+11. With the start-up device disabled (its gate on VSS), ff at 105 C still starts by leakage: the slow ramp
+   reads 0 and only the fast edge shows the fault (2.6 us). The bench judges the worse of the two.
+
 1. Start-up pull-up from VDDA, gated by `vn`. Symptom: on the supply ramp the start-up node never rose and
    the core started only by leakage; at ff the pull-up would keep drawing current once running. Cause: the
    pull-up's gate-source voltage stays above threshold when running at high VDDA. Fix: take the pull-up from
@@ -88,6 +105,44 @@ corner named) unless a note says otherwise.
 8. DDA degeneration: a res_high_po resistor would need about 180 um of resistor a pair; a triode nfet
    0.42/10 um with its gate on VDDA serves instead.
 
+## OTA and CMFB over the crossings (design review T3, T6)
+
+1. Output devices out of saturation at full swing. Symptom (headroom bench, the OTA and CMFB biased by the
+   bias cell, full swing, 25 mV below the supply): at ss_hot the PMOS cascode at -0.07 V, at ss with low res
+   and cap at 105 C -0.32 V, at ff 105 C on 1.62 V -0.14 V. Causes: (a) VCMO followed the bias current (bias
+   note 8); (b) the self-cascode biases' triode devices (MB4B 0.42/4, MB6B 0.42/9) dropped 0.55-0.66 V at
+   3.7 uA and 105 C, giving the sources 0.3-0.45 V of Vds and starving the cascodes; (c) g = 1/3 asks
+   +/-0.235 V a side. Fix: VCMO = VDDA/2; MB4B 1.3/4 and MB6B 0.8/9 with a narrower MB6 (the split between
+   source and cascode moves to the cascodes at 105 C while the fold sinks keep 0.075 V at -40 C); g = 1/4
+   (Ci = 4 units; the architecture allows it), +/-0.175 V a side; fold sinks 32/3 in 8 fingers for a lower
+   Vdsat. Every corner and crossing now keeps 0.075 V or more (doc/runs.md).
+2. DM phase margin lost when the fold sinks neared triode. Symptom: 54 deg at tt, 47 deg at ff with high res,
+   -40 C, once MB6B was widened. Cause: the cascodes' and sinks' capacitance on the fold node and on node pa
+   (MP4 at 12/1 had 66 fF of Cgs there). Fix: cascodes at L = 0.5 (MN2 4/0.5, MP4 6/0.5), sinks at L = 3.
+3. CM loop too weak against mismatch (design review T6). Symptom: output CM error up to 125 mV, sigma
+   34 mV, over 20 samples. Cause: the loop's transconductance is the correction current over the DDA's
+   linear range; the correction devices carried less than half of each branch. Fix: MP3 4.8/1 carries about
+   3 uA of the 4 uA branch (MP2 4.2/2 the rest) and MR 0.42/7 degenerates less; the CM loop's crossover rose
+   from 13 to 15-24 MHz. Sigma is now 21 mV at tt (16 samples), 20-34 mV at the slow and fast corners; an
+   analysis by device group (mismatch switched off elsewhere) puts most of it in the mirror MPY-MP3A/B, then
+   the OTA's bias mirrors and the bias cell. Longer MPY and MP3 (L = 2) halve their part but lower the CMC
+   pole: the CM margin fell to 33-43 deg at ff, -40 C, so they stay at L = 1. The headroom holds in every
+   sample regardless (row headroom_mismatch).
+4. CM and DM phase margin at ff, -40 C with the stronger CM loop: 50 deg (CM). Fix: Cc, two cap_mim_m3_1
+   units from each output to VSS (40 fF): CM 62 deg, DM 69 deg; settling 23-35 ns (schematic).
+5. Mismatch of devices drawn with m= (design review T10). The review supposed that m=8 draws one mismatch
+   for all eight copies, a sqrt(8) larger spread. The kit's model divides its mismatch term by
+   sqrt(l w mult), and xschem passes mult with m, so one m=8 instance draws the spread of its whole area:
+   benches/draws.sp over 40 samples gives 0.63% (m=8), 0.57% (8 fingers) and 0.55% (8 instances), the same
+   within the samples' own scatter, where sqrt(8) would give 1.6%. Matched devices are drawn as one device
+   with nf fingers and its whole width all the same, as the layout draws them.
+
+## sign-off runs
+
+1. `signoff run CONFIG --only faults` first runs the whole clean specification (every bench, in parallel),
+   not only the faults' rows: on the models configuration that is the whole-column benches too. Check a
+   fault's row by hand with `signoff sim` on a patched copy while designing, and let CI run the faults.
+
 ## whole column
 
 1. Whole-column runs far too slow: 4 us of the wake bench took 83 s, one row (54 us) about 20 minutes.
@@ -114,7 +169,21 @@ corner named) unless a note says otherwise.
 1. The first noise estimate read 59 mV per sample. Cause: two bench faults: integrating from 1 kHz took in
    the band where the bench's 1 GOhm DC paths leave the loop open (noise gain = the OTA's open-loop gain),
    and ngspice's onoise_total is already an rms voltage, not a power (taking its square root again).
-   Fix: integrate from 1 MHz, where the loop is closed, and use onoise_total as it is: 2.2 mV at tt.
+   Fix: integrate from 1 MHz, where the loop is closed, and use onoise_total as it is. It then read 2.2 mV
+   at tt, which was still wrong (next note).
+2. Referral (design review T1). Symptom: 2.2-2.4 mV per sample, four times the OTA's budget. Cause: the
+   bench referred the OTA's whole output noise through Ci/(2 Cs), as if the end of phi2 froze it on Ci;
+   what the integrator keeps is the charge Cs carries away when phi2 opens, Cs times the summing-node
+   noise, and the output's own noise settles again in phi1. Fix: the differential summing-node noise at
+   the end of phi2, halved, is the input-referred term (benches/inc/noise_refer.inc, the derivation beside
+   its lines), with the phi2 switches' part taken out (it is inside kT/Cs); a case with a hand-computed
+   answer (benches/noise_known.sp, `make noise-known`) holds it within 3% and fails on the halving left out
+   or done twice, the old rule, kT/Ci or a single-ended node. 0.52 mV at tt (schematic, see doc/runs.md).
+3. Capacitor corners. Symptom: the bench said the cap corners move Cs by about 10%. Cause: the kit's cap
+   corners change the area's edge as well as the fF/um2: 23.5 and 16.6 fF against 19.8 fF. Fix: the
+   benches read the capacitors from the instances.
+4. The known case reads 1-2% low. Cause: the kit switches' capacitance on the summing nodes lowers the
+   feedback factor; with ideal switches the error is +0.4%. Kept, inside the 3% the case allows.
 
 ## OTA DC bench under mismatch (make r3)
 
