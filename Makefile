@@ -96,3 +96,20 @@ plots: all
 	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../doc/waves.png
 	test -f build/runs/rows/spec/rows/tt/rows.dat || $(MAKE) rows
 	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../doc/rows.png
+
+# ---- the drawn core: layout/integrator.tcl through Magic with the kit's magicrc writes build/layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout png
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: layout/integrator.tcl | $(HOME)/.xschem
+	mkdir -p build/layout
+	set -o pipefail; LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl \
+	  </dev/null 2>&1 | tee build/layout/magic.log | grep -E '^(CORE|MAGIC_DRC)'
+	@grep -q '^MAGIC_DRC 0$$' build/layout/magic.log || { echo "error: Magic DRC errors in the layout"; rm -f $@; exit 1; }
+
+# a picture of the drawn core for the documents
+png: doc/integrator_layout.png
+
+doc/integrator_layout.png: build/layout/integrator.gds tools/layout_png.py
+	$(or $(PYTHON_EXE),python3) tools/layout_png.py $< $@

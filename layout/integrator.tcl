@@ -1,0 +1,619 @@
+# integrator core layout
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
+# Writes build/layout/integrator.gds. Coordinates in um; the core is 20 um wide, x = 0 .. 20.
+# Floorplan, bottom to top: MIM array, three rows of transmission gates with a routing channel under each,
+# the NMOS region (CMFB, then OTA cascodes and fold sinks), the PMOS region in one n-well (input pair,
+# tail, sources, cascodes). Side A (INP, OUTN, the lower branch) is drawn on the left, side B mirrored
+# on the right. Routing: m1 gate bars and S/D stripes, m2 horizontal S/D tracks in each row and vertical
+# stubs in the switch rows, m3 vertical net tracks and horizontal channel buses, m4 for the summing
+# nodes, the MIM top plates and the VDDA spine.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# ---------------------------------------------------------------- sizes (from the netlists)
+# name          generator                     W     L    nf
+set SZ {
+  ms            sky130_fd_pr__nfet_01v8       3     4    2
+  mb0c          sky130_fd_pr__nfet_01v8       2     4    2
+  mnp           sky130_fd_pr__nfet_01v8_lvt   4     1    1
+  mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    2
+  mr            sky130_fd_pr__nfet_01v8       0.42  7    1
+  mn2           sky130_fd_pr__nfet_01v8       4     0.5  1
+  mb6           sky130_fd_pr__nfet_01v8       0.5   0.5  1
+  mb6b          sky130_fd_pr__nfet_01v8       0.8   9    1
+  mn1           sky130_fd_pr__nfet_01v8       4     3    4
+  mb01          sky130_fd_pr__nfet_01v8       4     3    5
+  m12           sky130_fd_pr__pfet_01v8_lvt   6     1    8
+  mt1           sky130_fd_pr__pfet_01v8       4     2    6
+  mt2           sky130_fd_pr__pfet_01v8       4     2    5
+  mp2           sky130_fd_pr__pfet_01v8       2.1   2    4
+  mp3           sky130_fd_pr__pfet_01v8       2.4   1    4
+  mpxy          sky130_fd_pr__pfet_01v8       2     1    2
+  mp4           sky130_fd_pr__pfet_01v8_lvt   6     0.5  1
+  mb4           sky130_fd_pr__pfet_01v8_lvt   1.5   0.5  1
+  mb4b          sky130_fd_pr__pfet_01v8_lvt   1.3   4    1
+  tgn           sky130_fd_pr__nfet_01v8_lvt   1     0.15 1
+  tgp           sky130_fd_pr__pfet_01v8_lvt   2     0.35 1
+  tgni          sky130_fd_pr__nfet_01v8       0.42  0.15 1
+  tgpi          sky130_fd_pr__pfet_01v8       0.84  0.2  1
+}
+# (tg*: the transmission gate of cells/tgate.sch, pass pair and its local inverter)
+# MIM unit: cap_mim_m3_1 3 x 3 um
+set CAPW 3
+
+# ---------------------------------------------------------------- drawing helpers
+proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc um {v} {return "[g $v]um"}
+proc bx {x1 y1 x2 y2} {box values [um $x1] [um $y1] [um $x2] [um $y2]}
+proc rect {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
+proc ctr {x y hw hh} {bx [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]}
+# vias, centred on (x, y), with the kit's own via procs (they add the metal enclosures)
+proc v1 {x y} {ctr $x $y 0.13 0.13; sky130::via1_draw}
+proc v2 {x y} {ctr $x $y 0.14 0.14; sky130::via2_draw}
+proc v3 {x y} {ctr $x $y 0.16 0.16; sky130::via3_draw}
+# via1 on a 0.23 um S/D stripe: the stripe gives m1 its enclosure along it, m2 runs vertically
+proc v1n {x y} {ctr $x $y 0.13 0.13; paint via1; ctr $x $y 0.13 0.18; paint m2}
+proc v12 {x y} {v1 $x $y; v2 $x $y}
+proc v123 {x y} {v1 $x $y; v2 $x $y; v3 $x $y; ctr $x $y 0.25 0.25; paint m3}
+proc v23 {x y} {v2 $x $y; v3 $x $y; ctr $x $y 0.25 0.25; paint m3}
+# wires: horizontal (h) and vertical (v), width w
+proc h {layer y x1 x2 {w 0.38}} {rect $layer [expr {min($x1,$x2)}] [expr {$y - $w/2.0}] [expr {max($x1,$x2)}] [expr {$y + $w/2.0}]}
+proc v {layer x y1 y2 {w 0.38}} {rect $layer [expr {$x - $w/2.0}] [expr {min($y1,$y2)}] [expr {$x + $w/2.0}] [expr {max($y1,$y2)}]}
+# substrate tap strip (VSS) and n-well tap strip (VDDA), horizontal or vertical, with m1 over them
+proc ptap {x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2; sky130::subconn_draw
+    bx $x1 $y1 $x2 $y2; paint mcon
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+proc ntap {x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2; paint nsc
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+        rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+    } else {
+        rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+        rect nsd $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
+    }
+    bx $x1 $y1 $x2 $y2; paint mcon
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+proc hptap {y x1 x2} {ptap $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]; h m1 $y $x1 $x2 0.4}
+proc hntap {y x1 x2} {ntap 0.4 [expr {$y - 0.085}] 19.6 [expr {$y + 0.085}]; h m1 $y 0.3 19.7 0.4}
+
+# MOS device from the kit's generator, placed with its diffusion's top edge at ytop and its centre at x.
+# Records the x of each S/D contact (dev_c) and gate (dev_g), the pad y (dev_pad) and the diffusion span.
+array set dev_c {}; array set dev_g {}; array set dev_pad {}; array set dev_y {}
+proc dev {inst kind x ytop {topc 1} {botc 1} {orient 0}} {
+    global SZ dev_c dev_g dev_pad dev_y
+    foreach {k gen w l nf} $SZ {if {$k eq $kind} break}
+    set c [magic::gencell_makecell sky130::$gen w $w l $l nf $nf guard 0 topc $topc botc $botc]
+    set pc [expr {[string match *pfet* $gen] ? 0.32 : 0.275}]
+    # the generator centres the drawn box, which is not the diffusion when one gate contact is left out
+    set ymax [expr {$w/2.0 + ($topc ? $pc + 0.165 : 0.13)}]
+    set ymin [expr {-$w/2.0 - ($botc ? $pc + 0.165 : 0.13)}]
+    set yc [expr {$ytop - $w/2.0}]
+    set oy [expr {$yc + ($ymax + $ymin)/2.0}]
+    box values [um $x] [um $oy] [um $x] [um $oy]
+    getcell $c child 0 0 $orient
+    identify $inst
+    set p [expr {$l + 0.29}]
+    set dev_c($inst) {}; set dev_g($inst) {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend dev_c($inst) [g [expr {$x + ($k - $nf/2.0)*$p}]]}
+    for {set k 0} {$k < $nf} {incr k} {lappend dev_g($inst) [g [expr {$x + ($k + 0.5 - $nf/2.0)*$p}]]}
+    set dev_pad($inst) [list [expr {$ytop + $pc}] [expr {$ytop - $w - $pc}] $l]
+    set dev_y($inst) [list [expr {$ytop - $w}] $ytop]
+}
+proc cx {inst k} {global dev_c; return [lindex $dev_c($inst) $k]}
+proc gx {inst k} {global dev_g; return [lindex $dev_g($inst) $k]}
+proc padtop {inst} {global dev_pad; return [lindex $dev_pad($inst) 0]}
+proc padbot {inst} {global dev_pad; return [lindex $dev_pad($inst) 1]}
+# m1 bar over a device's top (or bottom) gate pads, from x1 to x2 at least over every finger
+proc gbar {inst {side top} {x1 {}} {x2 {}}} {
+    global dev_g dev_pad
+    set l [lindex $dev_pad($inst) 2]
+    set y [expr {$side eq "top" ? [padtop $inst] : [padbot $inst]}]
+    set a [expr {[lindex $dev_g($inst) 0] - $l/2.0 + 0.02}]
+    set b [expr {[lindex $dev_g($inst) end] + $l/2.0 - 0.02}]
+    if {$x1 ne {}} {set a [expr {min($a, $x1)}]}
+    if {$x2 ne {}} {set b [expr {max($b, $x2)}]}
+    h m1 $y $a $b 0.26
+}
+# S/D contact k of inst onto the m2 track at y, the track running to x2 (an m3 track there: via2)
+proc sd {inst k y {x2 {}} {up 1}} {
+    set x [cx $inst $k]
+    v1 $x $y
+    if {$x2 ne {}} {h m2 $y $x $x2; if {$up} {v2 $x2 $y}}
+}
+
+# ---------------------------------------------------------------- the transmission-gate cell
+# One switch: pass nfet (c1, bottom) and pfet (c1, top) with their local inverter (c2). EN enters the
+# pass nfet's bottom pad and the inverter; ENB (m2) runs from the inverter's drains to the pass pfet's
+# top pad. A and B are m1 verticals over the pass pair; A, B and EN leave the cell downwards in m2 at
+# x = 0.55, 1.25, 1.75. VSS rail at the bottom, VDDA rail (n-well tap) at the top; cells abut (their
+# tap contacts stop short of the cell's sides, the metal rails run through).
+set TGW 3.6
+set TGH 6.55
+load tgsw
+set c1 0.9; set c2 2.5
+ptap 0.3 0.125 3.3 0.295; h m1 0.21 0 $TGW 0.4
+rect nwell 0 2.58 $TGW $TGH
+ntap 0.3 6.015 3.3 6.185; h m1 6.1 0 $TGW 0.4
+dev tmn tgn $c1 2.2 0 1
+dev tmni tgni $c2 1.62 1 1
+dev tmp tgp $c1 5.25 1 0
+dev tmpi tgpi $c2 4.09 0 1
+# EN: pass nfet bottom pad to the inverter's bottom pad (m1), inverter top pad up to its pfet's pad
+h m1 [padbot tmn] [expr {$c1 - 0.145}] [expr {$c2 + 0.145}] 0.23
+v m1 $c2 [padtop tmni] [padbot tmpi] 0.23
+# A and B over the pass pair: m1 verticals that take in both devices' stripes
+v m1 0.55 1.2 5.25 0.23
+v m1 1.25 1.2 5.25 0.23
+v1 0.55 1.4
+v1 1.25 1.4
+v1 1.75 [padbot tmn]
+# inverter nfet source to VSS (m2 over the EN bar), drains (ENB) up to the pass pfet's top pad
+set yi [expr {1.41}]
+set yp [expr {3.67}]
+foreach {x y} [list [cx tmni 0] $yi [cx tmni 0] 0.21 [cx tmni 1] $yi [cx tmpi 1] $yp] {
+    v1n $x $y; ctr $x $y 0.13 0.16; paint m1
+}
+v m2 [cx tmni 0] 0.21 $yi 0.26
+v m2 [cx tmni 1] $yi $yp 0.26
+v m2 [cx tmpi 1] $yp [padtop tmp] 0.26
+h m2 [padtop tmp] $c1 [cx tmpi 1] 0.26
+v1 $c1 [padtop tmp]
+# inverter pfet source straight up to the VDDA rail (it has no top pad in the way)
+v m1 [cx tmpi 0] 4.09 6.1 0.23
+
+# ---------------------------------------------------------------- the core
+load integrator
+# edge guard columns: substrate taps (VSS) up to the PMOS region
+set YPW 98.655
+ptap 0.215 0.2 0.385 $YPW
+ptap 19.615 0.2 19.785 $YPW
+
+# ---- MIM array, 4 columns x 4 rows of 3 x 3 um units, turned so that each unit's bottom-plate contact
+# strip lies north of its top plate. Rows (bottom to top): Cc (bottom plates on VSS, the low-impedance
+# side, design review T8), Ci, Ci (bottom plates on the outputs, top plates on the summing nodes),
+# dummy / Cs / Cs / dummy (Cs bottom plates on the switched left plates). Every Ci and Cs unit has units
+# on all sides but the array's outer edge; the dummies have both plates on VSS. Pitches: 4.6 um across
+# and 6 um between rows of different bottom plates keep each MIM 1.34 um from any other plate (capm.11);
+# no metal3 but the plates lies in the array.
+set CX {3.1 7.7 12.3 16.9}
+set XON 0.25; set XOP 19.75; set XIP 0.9; set XIN 19.1; set XJP 1.6; set XJN 18.4
+set CY {2.7 8.75 14.01 20.06}
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $CAPW l $CAPW]
+proc unit {name col row} {
+    global CX CY cap
+    set x [lindex $CX $col]; set y [lindex $CY $row]
+    box values [um $x] [um [expr {$y + 0.73}]] [um $x] [um [expr {$y + 0.73}]]
+    getcell $cap child 0 0 270
+    identify $name
+}
+foreach {n c r} {xcc1 2 0 xcc2 3 0 xcc3 0 0 xcc4 1 0  xci5 0 1 xci6 1 1 xci1 2 1 xci2 3 1
+                 xci7 0 2 xci8 1 2 xci3 2 2 xci4 3 2  xcd1 0 3 xcsl 1 3 xcsu 2 3 xcd2 3 3} {unit $n $c $r}
+foreach {y0 y1 y2 y3} $CY break
+# Cc row: one VSS bottom plate, taken down to the substrate tap strip at the array's foot
+hptap 0.3 0.2 19.8
+rect m3 1.4 0.1 18.6 [expr {$y0 + 3.16}]
+foreach x {2.4 6.0 10.0 14.0 17.6} {v12 $x 0.3}
+# Cc top plates: OUTN (left pair) and OUTP (right pair) straps to the m4 output lines at the edges
+h m4 $y0 [expr {$XON - 0.15}] 7.7 0.5
+h m4 $y0 12.3 [expr {$XOP + 0.15}] 0.5
+# Ci: OUTN and OUTP bottom plates, each one m3 plate over its 2 x 2 units, mirrored, with a stub out to
+# the m4 output line
+set ym [expr {($y1 + $y2)/2.0}]
+rect m3 1.4 [expr {$y1 - 1.7}] 9.4 [expr {$y2 + 3.16}]
+rect m3 10.6 [expr {$y1 - 1.7}] 18.6 [expr {$y2 + 3.16}]
+h m3 $ym $XON 1.4 0.6; v3 $XON $ym
+h m3 $ym 18.6 $XOP 0.6; v3 $XOP $ym
+# Ci top plates: summing nodes INP (left) and INN (right), m4 straps out to the m4 trunks at the edges
+foreach y [list $y1 $y2] {h m4 $y $XIP 7.7 0.5; h m4 $y 12.3 $XIN 0.5}
+# dummies: top plate tied to the bottom plate's strip, bottom plate up to the substrate tap strip
+set YS [expr {$y3 + 3.55}]
+hptap $YS 0.2 19.8
+foreach x {3.1 16.9} {
+    rect m4 [expr {$x - 1.0}] [expr {$y3 + 1.2}] [expr {$x + 1.0}] [expr {$y3 + 2.7}]
+    rect m3 [expr {$x - 1.7}] [expr {$y3 + 3.0}] [expr {$x + 1.7}] [expr {$YS + 0.3}]
+    v12 [expr {$x - 0.8}] $YS; v12 [expr {$x + 0.8}] $YS
+}
+# Cs: top plate (RL, RU) out sideways into the column gap, bottom plate (LL, LU) up from its strip
+h m4 $y3 5.4 7.7 0.5
+h m4 $y3 12.3 14.6 0.5
+
+# ---- output and summing-node trunks, mirrored: OUTN and INP at the left edge, OUTP and INN at the
+# right edge; in the array all four are m4 (INP/INN inside), above it the outputs turn to m3; INP and
+# INN jog inwards (XJP, XJN) where they drop to m3
+set C0 [expr {$YS + 0.85}]
+v m4 $XON [expr {$y0 - 0.25}] $C0 0.3
+v m4 $XOP [expr {$y0 - 0.25}] $C0 0.3
+v3 $XON $C0; v3 $XOP $C0
+
+# ---- switch rows: each row of cells with a channel of m3 buses below it; stubs are m2
+# cell list: x0 flip A-net B-net EN-net
+proc tgrow {base cells} {
+    global TGW stubs
+    set lo 20; set hi 0
+    foreach {x0 flip a b en} $cells {
+        if {$flip} {
+            box values [um [expr {$x0 + $TGW}]] [um $base] [um [expr {$x0 + $TGW}]] [um $base]
+            getcell tgsw child 0 0 h
+            set xs [list [expr {$x0 + $TGW - 0.55}] [expr {$x0 + $TGW - 1.25}] [expr {$x0 + $TGW - 1.75}]]
+        } else {
+            box values [um $x0] [um $base] [um $x0] [um $base]
+            getcell tgsw child 0 0
+            set xs [list [expr {$x0 + 0.55}] [expr {$x0 + 1.25}] [expr {$x0 + 1.75}]]
+        }
+        set lo [expr {min($lo, $x0)}]; set hi [expr {max($hi, $x0 + $TGW)}]
+        foreach x $xs n [list $a $b $en] yv [list [expr {$base + 1.4}] [expr {$base + 1.4}] [expr {$base + 0.925}]] {
+            lappend stubs($n) [list $x $yv]
+        }
+    }
+    # VSS rail out to the edge guard columns
+    set y [expr {$base + 0.21}]
+    ptap 0.3 [expr {$y - 0.085}] [expr {$lo - 0.3}] [expr {$y + 0.085}]
+    ptap [expr {$hi + 0.3}] [expr {$y - 0.085}] 19.7 [expr {$y + 0.085}]
+    h m1 $y 0.2 19.8 0.4
+}
+# a stub from each listed cell pin of net n down to its bus at y (via2 there); bus spans the stubs and xs
+proc bus {n y {xs {}} {label {}}} {
+    global stubs
+    foreach p $stubs($n) {
+        foreach {x yv} $p break
+        v m2 $x $y $yv 0.2
+        v2 $x $y
+        lappend xs $x
+    }
+    set stubs($n) {}
+    set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+    if {$hi - $lo < 0.4} {set hi [expr {$lo + 0.4}]}
+    h m3 $y [expr {$lo - 0.19}] [expr {$hi + 0.19}] 0.34
+    if {$label ne {}} {ctr [expr {($lo + $hi)/2.0}] $y 0.1 0.1; label $label c m3}
+}
+# a stub with no bus: the pin's own port, labelled on m2 at its foot
+proc pin {n y} {
+    global stubs
+    foreach p $stubs($n) {
+        foreach {x yv} $p break
+        v m2 $x $y $yv 0.2
+        ctr $x [expr {$y + 0.1}] 0.07 0.07; label $n c m2
+    }
+    set stubs($n) {}
+}
+foreach n {INP INN OUTN OUTP VMIN RL RU LL LU RST P1 P2 VIN VMAX P1D P2D P1H P1L P2H P2L} {set stubs($n) {}}
+
+# T1: reset and summing-node switches: xrs_p xsl_sum | xrs_o | xsu_sum xrs_n (C0 buses below)
+set T1 [expr {$C0 + 4.4}]
+tgrow $T1 {1.0 0 INP VMIN RST  4.6 0 RL INP P2  8.2 0 OUTN OUTP RST  11.8 1 RU INN P2  15.4 1 INN VMIN RST}
+set yb [expr {$C0 + 0.2}]
+bus OUTN $yb [list $XON]
+bus OUTP $yb [list $XOP]
+set yb [expr {$yb + 0.7}]
+bus INP $yb [list $XJP]; v3 $XJP $yb; h m4 $yb $XIP $XJP 0.4
+bus INN $yb [list $XJN]; v3 $XJN $yb; h m4 $yb $XJN $XIN 0.4
+set yin0 $yb
+set yb [expr {$yb + 0.7}]
+bus RL $yb {5.4}; v3 5.4 $yb
+bus RU $yb {14.6}; v3 14.6 $yb
+set yrl0 $yb
+set yb [expr {$yb + 0.7}]
+bus VMIN $yb {9.0} VMIN; v3 9.0 $yb
+set yvm0 $yb
+set yb [expr {$yb + 0.7}]
+bus RST $yb {} RST
+set yb [expr {$yb + 0.7}]
+bus P2 $yb {} P2
+# T2: common-mode and VMIN DAC switches: xsl_cm xsl_min | xsu_min xsu_cm (C1 buses below)
+set C1 [expr {$T1 + $TGH}]
+set T2 [expr {$C1 + 3.15}]
+tgrow $T2 {2.8 0 RL VMIN P1  6.4 0 LL VMIN P1L  10.0 1 LU VMIN P2L  13.6 1 RU VMIN P1}
+set yb [expr {$C1 + 0.45}]
+bus RL $yb {5.4}; v3 5.4 $yb
+bus RU $yb {14.6}; v3 14.6 $yb
+set yrl1 $yb
+set yb [expr {$yb + 0.7}]
+bus VMIN $yb {9.0}; v3 9.0 $yb
+set yvm1 $yb
+set yb [expr {$yb + 0.7}]
+bus LL $yb {7.7}; v3 7.7 $yb
+bus LU $yb {12.3}; v3 12.3 $yb
+set yll1 $yb
+set yb [expr {$yb + 0.7}]
+bus P1 $yb {} P1
+pin P1L [expr {$C1 + 0.05}]
+pin P2L [expr {$C1 + 0.05}]
+# T3: input and VMAX DAC switches: xsl_in xsl_max | xsu_max xsu_in (C2 buses below)
+set C2 [expr {$T2 + $TGH}]
+set T3 [expr {$C2 + 2.45}]
+tgrow $T3 {2.8 0 VIN LL P2D  6.4 0 VMAX LL P1H  10.0 1 VMAX LU P2H  13.6 1 VIN LU P1D}
+set yb [expr {$C2 + 0.45}]
+bus VIN $yb {} VIN
+set yb [expr {$yb + 0.7}]
+bus VMAX $yb {} VMAX
+set yb [expr {$yb + 0.7}]
+bus LL $yb {7.7}; v3 7.7 $yb
+bus LU $yb {12.3}; v3 12.3 $yb
+set yll2 $yb
+foreach n {P2D P1H P2H P1D} {pin $n [expr {$C2 + 0.05}]}
+# m4 links: Cs plates and VMIN between the channels
+v m4 5.4 $y3 $yrl1 0.4
+v m4 14.6 $y3 $yrl1 0.4
+v m4 7.7 [expr {$y3 + 2.8}] $yll2 0.4
+v m4 12.3 [expr {$y3 + 2.8}] $yll2 0.4
+v m4 9.0 $yvm0 $yvm1 0.4
+set YSW [expr {$T3 + $TGH}]
+
+# ---------------------------------------------------------------- NMOS region (substrate, VSS taps)
+# Rows are top-aligned: every device's diffusion ends at the row's ytop, so the gate pads line up and
+# one m1 bar joins the gates of a row where they share a net. A tap strip (VSS) lies under each row.
+# m3 tracks (x): CMFB sources s2a 1.855, s2b 9.145, s1b 10.855, s1a 18.145; IB_CMFB 8.365; CMC 2.7;
+# vcn 4.0; vbp 5.065; fa 6.71; IB_OTA 11.645; fb 13.29; X 16.0; vcp 17.5 (fa/fb, pa/pb mirrored or
+# central; OUTN/OUTP trunks at 0.35/19.65).
+set S [expr {$YSW + 0.65}]
+hptap $S 0.2 19.8
+# NR9: degeneration MR2 (s2a-s2b) and MR1 (s1b-s1a), gates on VDDA
+set yt [expr {$S + 0.6 + 0.42}]
+dev xmr2 mr 5.5 $yt 1 0
+dev xmr1 mr 14.5 $yt 1 0
+h m1 [padtop xmr2] 2.0 18.0 0.26
+set ymr [expr {$yt - 0.21}]
+foreach {i k x} {xmr2 0 1.855 xmr2 1 9.145 xmr1 0 10.855 xmr1 1 18.145} {v12 [cx $i $k] $ymr}
+set y_vdda_mr [padtop xmr2]
+set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+# NR8: CMFB tail sinks, common centroid MS2A MS1A | MS1B MS2B, sources shared on VSS
+set yt [expr {$S + 0.6 + 3}]
+dev xmsa ms 5.42 $yt 1 0
+dev xmsb ms 14.58 $yt 1 0
+set y0 [expr {$yt - 3}]
+set yv [expr {$y0 + 0.33}]
+v1 [cx xmsa 1] $yv; v1 [cx xmsb 1] $yv; h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
+sd xmsb 2 [expr {$y0 + 0.93}] 9.145
+sd xmsa 2 [expr {$y0 + 1.53}] 18.145
+sd xmsa 0 [expr {$y0 + 2.13}] 1.855
+sd xmsb 0 [expr {$y0 + 2.13}] 10.855
+h m1 [padtop xmsa] 1.3 18.7 0.26
+v12 8.365 [padtop xmsa]
+set y_ibc0 [padtop xmsa]
+set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+# NR7: CMFB pairs (MN3 on OUTN, MN1 on OUTP, at the sides; MN4/MN2 on VCMO in one device) and its
+# bias diode MB0
+set yt [expr {$S + 0.6 + 4}]
+dev xmn3 mnp 2.74 $yt 1 0
+dev xmb0c mb0c 8.365 $yt 1 0
+dev xmnq mnq 14.635 $yt 1 0
+dev xmn1 mnp 17.26 $yt 1 0
+set y0 [expr {$yt - 4}]
+sd xmn3 1 [expr {$y0 + 0.28}] 16.0
+v1 [cx xmn1 0] [expr {$y0 + 0.28}]; h m2 [expr {$y0 + 0.28}] 16.0 [cx xmn1 0]
+sd xmnq 1 [expr {$y0 + 0.88}] 2.7
+sd xmnq 0 [expr {$y0 + 1.48}] 9.145
+sd xmn1 1 [expr {$y0 + 1.48}] 18.145
+sd xmnq 2 [expr {$y0 + 2.08}] 10.855
+sd xmn3 0 [expr {$y0 + 2.08}] 1.855
+v12 [cx xmb0c 1] [expr {$y0 + 2.88}]
+set yv [expr {$y0 + 3.58}]
+v1 [cx xmb0c 0] $yv; v1 [cx xmb0c 2] $yv; h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
+# pair gates: OUTN and OUTP from the trunks in m2, VCMO (port) and IB_CMFB up from m3
+set yg [padtop xmn3]
+v1 [gx xmn3 0] $yg; h m2 $yg $XON [gx xmn3 0]; v2 $XON $yg
+v1 [gx xmn1 0] $yg; h m2 $yg [gx xmn1 0] $XOP; v2 $XOP $yg
+gbar xmb0c; v12 8.365 $yg
+gbar xmnq; v12 14.0 $yg
+v m3 14.0 $yg [expr {$yg + 1.4}]
+ctr 14.0 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
+v m3 8.365 $y_ibc0 $yg
+ctr 8.365 [expr {$yg - 0.6}] 0.1 0.1; label IB_CMFB c m3
+# CMFB source tracks, from NR9 up to NR7
+v m3 1.855 $ymr [expr {$y0 + 2.08}]
+v m3 9.145 $ymr [expr {$y0 + 1.48}]
+v m3 10.855 $ymr [expr {$y0 + 2.08}]
+v m3 18.145 $ymr [expr {$y0 + 1.48}]
+set y_x0 [expr {$y0 + 0.28}]
+set y_cmc0 [expr {$y0 + 0.88}]
+set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+# NR6: OTA NMOS cascodes MN2A / MN2B (mirrored) and the vcn bias stack MB6 / MB6B, all gates on vcn
+set yt [expr {$S + 0.6 + 4}]
+dev xmn2a mn2 2.2 $yt 1 0
+dev xmb6 mb6 5.0 $yt 1 0
+dev xmb6b mb6b 10.69 $yt 1 0
+dev xmn2b mn2 17.8 $yt 1 0
+set y0 [expr {$yt - 4}]
+sd xmn2a 0 [expr {$y0 + 0.63}] $XON
+sd xmn2b 1 [expr {$y0 + 0.63}] $XOP
+sd xmn2a 1 [expr {$y0 + 1.23}] 6.71
+sd xmn2b 0 [expr {$y0 + 1.23}] 13.29
+set y_fab0 [expr {$y0 + 1.23}]
+set yv [expr {$yt - 0.25}]
+v1 [cx xmb6 0] $yv; h m2 $yv 4.0 [cx xmb6 0]; v2 4.0 $yv
+set y_vcn0 $yv
+h m1 $yv [cx xmb6 1] [cx xmb6b 0] 0.23
+set yv [expr {$yt - 0.4}]
+v1 [cx xmb6b 1] $yv; h m2 $yv [cx xmb6b 1] 19.7; v1 19.7 $yv
+h m1 [padtop xmn2a] 1.9 18.1 0.26
+v12 4.0 [padtop xmn2a]
+set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+# NR1..NR5: fold sinks MN1A/MN1B (L 3, four fingers a row, AABB / BBAA about the centre row) and the
+# MB0 family in the centre row (MB1 MB1 MB0 MB0 MB3): one gate line IB_OTA for all
+set y_ib {}
+foreach r {1 2 3 4 5} {
+    set yt [expr {$S + 0.6 + 4}]
+    set y0 [expr {$yt - 4}]
+    set yv [expr {$y0 + 0.38}]
+    if {$r == 3} {
+        dev xmb01 mb01 10.0 $yt 1 0
+        foreach k {0 2 4} {v1 [cx xmb01 $k] $yv}
+        v12 [cx xmb01 1] [expr {$y0 + 1.58}]
+        v12 [cx xmb01 3] [expr {$y0 + 1.58}]
+        sd xmb01 5 [expr {$y0 + 1.58}] 17.5
+        set y_vbp0 [expr {$y0 + 1.58}]
+        gbar xmb01
+        v12 11.645 [padtop xmb01]
+        lappend y_ib [padtop xmb01]
+    } else {
+        set i xmn1_$r
+        dev $i mn1 10.0 $yt 1 0
+        foreach k {0 2 4} {v1 [cx $i $k] $yv}
+        if {$r == 1 || $r == 4} {
+            # A A B B: fa drains on the left, fb on the right, under their own tracks
+            v12 [cx $i 1] [expr {$y0 + 1.58}]
+            v12 [cx $i 3] [expr {$y0 + 1.58}]
+        } else {
+            # B B A A
+            sd $i 1 [expr {$y0 + 1.58}] 13.29
+            sd $i 3 [expr {$y0 + 2.78}] 6.71
+        }
+        gbar $i
+        v12 11.645 [padtop $i]
+        lappend y_ib [padtop $i]
+    }
+    h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
+    set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+}
+v m3 11.645 [lindex $y_ib 0] [lindex $y_ib end]
+ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
+
+# ---------------------------------------------------------------- PMOS region (one n-well, VDDA taps)
+set YNW [expr {$S + 0.63}]
+set S [expr {$YNW + 0.5}]
+hntap $S 0.2 19.8
+# PR1: input pair M1 (A, INP) / M2 (B, INN), one row A B B A A B B A with the tail between the fingers;
+# A gates joined over their top pads, B gates under their bottom pads, so the INP and INN bars mirror
+set yt [expr {$S + 0.6 + 0.49 + 6}]
+dev xm12 m12 10.0 $yt 1 1
+set y0 [expr {$yt - 6}]
+foreach k {1 3 5 7} {v1 [cx xm12 $k] [expr {$y0 + 0.7}]}
+h m2 [expr {$y0 + 0.7}] [cx xm12 1] [cx xm12 7]; v2 9.35 [expr {$y0 + 0.7}]
+set y_tail0 [expr {$y0 + 0.7}]
+foreach k {0 4 8} {v1 [cx xm12 $k] [expr {$y0 + 1.9}]}
+h m2 [expr {$y0 + 1.9}] [cx xm12 0] [cx xm12 8]; v2 6.71 [expr {$y0 + 1.9}]
+foreach k {2 6} {v1 [cx xm12 $k] [expr {$y0 + 3.1}]}
+h m2 [expr {$y0 + 3.1}] [cx xm12 2] 13.29; v2 13.29 [expr {$y0 + 3.1}]
+set y_fa1 [expr {$y0 + 1.9}]; set y_fb1 [expr {$y0 + 3.1}]
+foreach k {0 3 4 7} {v1 [gx xm12 $k] [padtop xm12]}
+h m2 [padtop xm12] $XJP [gx xm12 7]; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
+v m4 $XIP [expr {$y1 - 0.25}] [expr {[padtop xm12] + 0.2}] 0.3
+foreach k {1 2 5 6} {v1 [gx xm12 $k] [padbot xm12]}
+h m2 [padbot xm12] [gx xm12 1] $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
+v m4 $XIN [expr {$y1 - 0.25}] [expr {[padbot xm12] + 0.2}] 0.3
+set S [expr {$yt + 0.91}]; hntap $S 0.2 19.8
+# PR2, PR3: tail MT (8 fingers over two rows) with MB2 (vbp diode) in the first and MB5 (vcn) in the
+# second, all gates on vbp
+set yt [expr {$S + 0.6 + 4}]
+dev xmt1 mt1 10.0 $yt 1 0
+set y0 [expr {$yt - 4}]
+set yv [expr {$y0 + 0.4}]
+foreach k {0 2 4 6} {v1 [cx xmt1 $k] $yv}
+h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
+foreach k {1 5} {v1 [cx xmt1 $k] [expr {$y0 + 1.6}]}
+h m2 [expr {$y0 + 1.6}] [cx xmt1 1] [cx xmt1 5]; v2 9.35 [expr {$y0 + 1.6}]
+sd xmt1 3 [expr {$y0 + 2.8}] 5.065
+gbar xmt1; v12 5.065 [padtop xmt1]
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+set yt [expr {$S + 0.6 + 4}]
+dev xmt2 mt2 10.0 $yt 1 0
+set y0 [expr {$yt - 4}]
+set yv [expr {$y0 + 0.4}]
+foreach k {1 3 5} {v1 [cx xmt2 $k] $yv}
+h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
+foreach k {2 4} {v1 [cx xmt2 $k] [expr {$y0 + 1.6}]}
+h m2 [expr {$y0 + 1.6}] [cx xmt2 2] [cx xmt2 4]; v2 9.35 [expr {$y0 + 1.6}]
+set y_tail1 [expr {$y0 + 1.6}]
+sd xmt2 0 [expr {$y0 + 2.8}] 4.0
+set y_vcn1 [expr {$y0 + 2.8}]
+gbar xmt2; v12 5.065 [padtop xmt2]
+v m3 9.35 $y_tail0 $y_tail1
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+# PR4: current sources MP2A / MP2B, A B B A (W 4.2 as two fingers of 2.1), gates on vbp
+set yt [expr {$S + 0.6 + 2.1}]
+dev xmp2 mp2 10.0 $yt 1 0
+set y0 [expr {$yt - 2.1}]
+foreach k {1 3} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
+h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
+foreach k {0 4} {v1 [cx xmp2 $k] [expr {$y0 + 0.9}]}
+h m2 [expr {$y0 + 0.9}] [cx xmp2 0] [cx xmp2 4]; v2 7.42 [expr {$y0 + 0.9}]
+set y_pa0 [expr {$y0 + 0.9}]
+sd xmp2 2 [expr {$y0 + 1.5}] 12.58
+set y_pb0 [expr {$y0 + 1.5}]
+gbar xmp2 top 4.9; v12 5.065 [padtop xmp2]
+v m3 5.065 $y_vbp0 [padtop xmp2]
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+# PR5: CM control devices MP3A / MP3B (A B B A, W 4.8 as two fingers of 2.4) on CMC, with the CMFB
+# loads MPY (CMC diode, left) and MPX (X diode, right)
+set yt [expr {$S + 0.6 + 2.4}]
+dev xmp3 mp3 10.0 $yt 1 0
+dev xmpy mpxy 4.5 $yt 1 0
+dev xmpx mpxy 15.5 $yt 1 0
+set y0 [expr {$yt - 2.0}]
+set yv [expr {$y0 + 0.3}]
+foreach i {xmp3 xmp3 xmpy xmpy xmpx xmpx} k {1 3 0 2 0 2} {v1 [cx $i $k] $yv}
+h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
+v12 [cx xmp3 0] [expr {$y0 + 0.9}]; v1 [cx xmp3 4] [expr {$y0 + 0.9}]
+h m2 [expr {$y0 + 0.9}] [cx xmp3 0] [cx xmp3 4]
+sd xmp3 2 [expr {$y0 + 1.5}] 12.58
+sd xmpy 1 [expr {$y0 + 1.5}] 2.7
+sd xmpx 1 [expr {$y0 + 1.5}] 16.0
+set yg [padtop xmp3]
+h m1 $yg 2.5 [expr {[gx xmp3 3] + 0.48}] 0.26
+v12 2.7 $yg
+gbar xmpx; v12 16.0 $yg
+v m3 2.7 $y_cmc0 $yg
+v m3 16.0 $y_x0 $yg
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+# PR6: PMOS cascodes MP4A / MP4B (mirrored, outputs outermost) and the vcp bias stack MB4B / MB4,
+# all gates on vcp
+set yt [expr {$S + 0.6 + 6}]
+dev xmp4a mp4 2.2 $yt 1 0
+dev xmb4b mb4b 10.87 $yt 1 0
+dev xmb4 mb4 14.2 $yt 1 0
+dev xmp4b mp4 17.8 $yt 1 0
+set y0 [expr {$yt - 6}]
+sd xmp4a 0 [expr {$y0 + 0.6}] $XON
+sd xmp4b 1 [expr {$y0 + 0.6}] $XOP
+set y_out1 [expr {$y0 + 0.6}]
+sd xmp4a 1 [expr {$y0 + 1.2}] 7.42
+sd xmp4b 0 [expr {$y0 + 1.2}] 12.58
+set y_pab1 [expr {$y0 + 1.2}]
+set yv [expr {$yt - 0.7}]
+v1 [cx xmb4b 0] $yv; h m2 $yv 0.3 [cx xmb4b 0]; v1 0.485 $yv
+h m1 $yv [cx xmb4b 1] [cx xmb4 0] 0.23
+v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 17.5; v2 17.5 $yv
+h m1 [padtop xmp4a] 1.9 18.4 0.26
+v12 17.5 [padtop xmp4a]
+set y_vcp1 [padtop xmp4a]
+v m3 7.42 $y_pa0 $y_pab1
+v m3 12.58 $y_pb0 $y_pab1
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+set YTOP [expr {$S + 0.55}]
+rect nwell 0 $YNW 20 $YTOP
+ntap 0.4 [expr {$YNW + 0.5}] 0.57 $S
+ntap 19.43 [expr {$YNW + 0.5}] 19.6 $S
+
+# ---- long OTA tracks
+v m3 6.71 $y_fab0 $y_fa1
+v m3 13.29 $y_fab0 $y_fb1
+v m3 4.0 $y_vcn0 $y_vcn1
+v m3 17.5 $y_vbp0 $y_vcp1
+# output trunks above the array
+v m3 $XON $C0 $y_out1 0.38
+v m3 $XOP $C0 $y_out1 0.38
+
+# ---- VDDA spine (m4, x = 10): the switch rows' n-well rails, the MR gates and the PMOS region
+v m4 10.0 [expr {$T1 + 6.1}] $S 0.4
+foreach y [list [expr {$T1 + 6.1}] [expr {$T2 + 6.1}] [expr {$T3 + 6.1}] $y_vdda_mr $S] {v123 10.0 $y}
+
+# ---- ports
+ctr 0.3 50.0 0.1 0.1; label VSS c m1
+ctr 5.0 $S 0.1 0.1; label VDDA c m1
+ctr $XON 60.0 0.1 0.1; label OUTN c m3
+ctr $XOP 60.0 0.1 0.1; label OUTP c m3
+
+select top cell
+puts "CORE [box values]"
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+puts "MAGIC_DRC [drc list count total]"
+gds write $out/integrator.gds
+quit -noprompt
