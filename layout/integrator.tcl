@@ -78,7 +78,11 @@ proc ntap {x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2; paint mcon
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
 }
-proc hptap {y x1 x2} {ptap $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]; h m1 $y $x1 $x2 0.4}
+# (the tap diffusion keeps 0.3 um from the core's sides, so that its implant stays inside the 20 um)
+proc hptap {y x1 x2} {
+    ptap [expr {max($x1, 0.3)}] [expr {$y - 0.085}] [expr {min($x2, 19.7)}] [expr {$y + 0.085}]
+    h m1 $y $x1 $x2 0.4
+}
 proc hntap {y x1 x2} {ntap 0.4 [expr {$y - 0.085}] 19.6 [expr {$y + 0.085}]; h m1 $y 0.3 19.7 0.4}
 
 # MOS device from the kit's generator, placed with its diffusion's top edge at ytop and its centre at x.
