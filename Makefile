@@ -100,9 +100,10 @@ plots: all
 # ---- the drawn core: layout/integrator.tcl through Magic with the kit's magicrc writes build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout png
+all: layout
 layout: build/layout/integrator.gds
 
-build/layout/integrator.gds: layout/integrator.tcl | $(HOME)/.xschem
+build/layout/integrator.gds: layout/integrator.tcl
 	mkdir -p build/layout
 	set -o pipefail; LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl \
 	  </dev/null 2>&1 | tee build/layout/magic.log | grep -E '^(CORE|MAGIC_DRC)'
