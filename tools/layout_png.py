@@ -47,7 +47,8 @@ def main(gds, png, width=1400):
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5 if name in ("nwell", "capm") else 1
+        # solid device layers, hatched wells and metals (KLayout's stipples 0 solid, 2 and 5 hatches)
+        props.dither_pattern = 0 if name in ("diff", "tap", "poly", "capm") else 5 if name == "nwell" else 2
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
