@@ -15,7 +15,7 @@ file mkdir $out
 # name          generator                     W     L    nf
 set SZ {
   ms            sky130_fd_pr__nfet_01v8       3     4    2
-  mb0c          sky130_fd_pr__nfet_01v8       2     4    2
+  mb0h          sky130_fd_pr__nfet_01v8       2     4    1
   mnp           sky130_fd_pr__nfet_01v8_lvt   4     1    1
   mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    2
   mr            sky130_fd_pr__nfet_01v8       0.42  7    1
@@ -380,41 +380,46 @@ h m1 [padtop xmsa] 1.3 18.7 0.26
 v12 8.365 [padtop xmsa]
 set y_ibc0 [padtop xmsa]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR7: CMFB pairs (MN3 on OUTN, MN1 on OUTP, at the sides; MN4/MN2 on VCMO in one device) and its
-# bias diode MB0
+# NR7: CMFB pairs in common centroid, MN3 MN1 | MN2 MN4: pair 1 (MN1 on OUTP, MN2 on VCMO) in the middle,
+# pair 2 (MN3 on OUTN, MN4 on VCMO) on either side of it; each two-finger device shares its drain (X, CMC).
+# The CMFB bias diode MB0 is drawn as two halves (W 2 each) at the row's ends.
 set yt [expr {$S + 0.6 + 4}]
-dev xmn3 mnp 2.74 $yt 1 0
-dev xmb0c mb0c 8.365 $yt 1 0
-dev xmnq mnq 14.635 $yt 1 0
-dev xmn1 mnp 17.26 $yt 1 0
+dev xmb0l mb0h 4.275 $yt 1 0
+dev xmna mnq 8.4 $yt 1 0
+dev xmnb mnq 11.6 $yt 1 0
+dev xmb0r mb0h 15.725 $yt 1 0
 set y0 [expr {$yt - 4}]
-sd xmn3 1 [expr {$y0 + 0.28}] 16.0
-v1 [cx xmn1 0] [expr {$y0 + 0.28}]; h m2 [expr {$y0 + 0.28}] 16.0 [cx xmn1 0]
-sd xmnq 1 [expr {$y0 + 0.88}] 2.7
-sd xmnq 0 [expr {$y0 + 1.48}] 9.145
-sd xmn1 1 [expr {$y0 + 1.48}] 18.145
-sd xmnq 2 [expr {$y0 + 2.08}] 10.855
-sd xmn3 0 [expr {$y0 + 2.08}] 1.855
-v12 [cx xmb0c 1] [expr {$y0 + 2.88}]
-set yv [expr {$y0 + 3.58}]
-v1 [cx xmb0c 0] $yv; v1 [cx xmb0c 2] $yv; h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
-# pair gates: OUTN and OUTP from the trunks in m2, VCMO (port) and IB_CMFB up from m3
-set yg [padtop xmn3]
-v1 [gx xmn3 0] $yg; h m2 $yg $XON [gx xmn3 0]; v2 $XON $yg
-v1 [gx xmn1 0] $yg; h m2 $yg [gx xmn1 0] $XOP; v2 $XOP $yg
-gbar xmb0c; v12 8.365 $yg
-gbar xmnq; v12 14.0 $yg
-v m3 14.0 $yg [expr {$yg + 1.4}]
-ctr 14.0 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
-v m3 8.365 $y_ibc0 $yg
-ctr 8.365 [expr {$yg - 0.6}] 0.1 0.1; label IB_CMFB c m3
+sd xmna 1 [expr {$y0 + 0.2}] 16.0
+sd xmnb 1 [expr {$y0 + 0.8}] 2.7
+sd xmna 0 [expr {$y0 + 1.4}] 1.855
+sd xmnb 2 [expr {$y0 + 1.4}] 9.145
+sd xmna 2 [expr {$y0 + 2.0}] 18.145
+sd xmnb 0 [expr {$y0 + 2.6}] 10.855
+set yv [expr {$y0 + 3.2}]
+v1 [cx xmb0l 1] $yv; v1 [cx xmb0r 0] $yv; h m2 $yv [cx xmb0l 1] [cx xmb0r 0]; v2 8.365 $yv
+set y_ibc1 $yv
+v1 [cx xmb0l 0] $yv; h m2 $yv 0.3 [cx xmb0l 0]; v1 0.3 $yv
+v1 [cx xmb0r 1] $yv; h m2 $yv [cx xmb0r 1] 19.7; v1 19.7 $yv
+# MB0 halves: diode connection, gate bar down onto the drain stripe
+set yg [padtop xmna]
+gbar xmb0l top {} [expr {[cx xmb0l 1] + 0.115}]; v m1 [cx xmb0l 1] $yt $yg 0.23
+gbar xmb0r top [expr {[cx xmb0r 0] - 0.115}]; v m1 [cx xmb0r 0] $yt $yg 0.23
+# pair gates: OUTN and OUTP from the trunks in m2 (OUTP above the VCMO via), VCMO (port) up in m3
+v1 [gx xmna 0] $yg; h m2 $yg $XON [gx xmna 0]; v2 $XON $yg
+v1 [gx xmna 1] $yg; v m2 [gx xmna 1] $yg [expr {$yg + 0.55}] 0.26
+h m2 [expr {$yg + 0.55}] [gx xmna 1] $XOP; v2 $XOP [expr {$yg + 0.55}]
+gbar xmnb; v12 11.6 $yg
+v m3 11.6 $yg [expr {$yg + 1.4}]
+ctr 11.6 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
+v m3 8.365 $y_ibc0 $y_ibc1
+ctr 8.365 [expr {$y0 - 0.6}] 0.1 0.1; label IB_CMFB c m3
 # CMFB source tracks, from NR9 up to NR7
-v m3 1.855 $ymr [expr {$y0 + 2.08}]
-v m3 9.145 $ymr [expr {$y0 + 1.48}]
-v m3 10.855 $ymr [expr {$y0 + 2.08}]
-v m3 18.145 $ymr [expr {$y0 + 1.48}]
-set y_x0 [expr {$y0 + 0.28}]
-set y_cmc0 [expr {$y0 + 0.88}]
+v m3 1.855 $ymr [expr {$y0 + 1.4}]
+v m3 9.145 $ymr [expr {$y0 + 1.4}]
+v m3 10.855 $ymr [expr {$y0 + 2.6}]
+v m3 18.145 $ymr [expr {$y0 + 2.0}]
+set y_x0 [expr {$y0 + 0.2}]
+set y_cmc0 [expr {$y0 + 0.8}]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
 # NR6: OTA NMOS cascodes MN2A / MN2B (mirrored) and the vcn bias stack MB6 / MB6B, all gates on vcn
 set yt [expr {$S + 0.6 + 4}]
