@@ -1,13 +1,6 @@
 # integrator core layout
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
-# Writes build/layout/integrator.gds. Coordinates in um; the core is 20 um wide, x = 0 .. 20.
-# Floorplan, bottom to top: MIM array, three rows of transmission gates with a routing channel under each,
-# the NMOS region (CMFB, then OTA cascodes and fold sinks), the PMOS region in one n-well (input pair,
-# tail, sources, cascodes). Side A (INP, OUTN, the lower branch) is drawn on the left, side B mirrored
-# on the right. Routing: m1 gate bars and S/D stripes, m2 horizontal S/D tracks in each row and vertical
-# stubs in the switch rows, m3 vertical net tracks and horizontal channel buses, m4 for the summing
-# nodes, the MIM top plates and the VDDA spine.
 
+# run by Magic with the kit's magicrc (make layout); writes integrator.gds to $LAYOUT_OUT (build/layout)
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 
@@ -171,6 +164,12 @@ v1 $c1 [padtop tmp]
 v m1 [cx tmpi 0] 4.09 6.1 0.23
 
 # ---------------------------------------------------------------- the core
+# 20 um wide (x = 0 .. 20). Bottom to top: the MIM array, three rows of transmission gates with a channel
+# of m3 buses under each, the NMOS region (CMFB, then the OTA's cascodes and fold sinks), the PMOS region
+# in one n-well (input pair, tail, current sources, cascodes). Side A (INP, OUTN, the lower branch) on
+# the left, side B mirrored on the right. Layers: m1 gate bars and S/D stripes, m2 S/D tracks in the rows
+# and stubs in the switch rows, m3 vertical net tracks and channel buses, m4 for the summing nodes, the
+# MIM top plates and the VDDA spine.
 load integrator
 # edge guard columns: substrate taps (VSS) up to the PMOS region
 set YPW 98.655

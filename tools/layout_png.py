@@ -1,8 +1,4 @@
-"""Layout picture: draws a GDS's top cell, turned on its side, as a small PNG of its main layers.
-
-Usage: python3 tools/layout_png.py build/layout/integrator.gds doc/integrator_layout.png
-Run with a Python that has the klayout module ($PYTHON_EXE). Exits non-zero on a missing or empty input.
-"""
+"""Layout picture of a GDS."""
 import sys
 
 import klayout.db as db
@@ -58,7 +54,10 @@ def main(gds, png, width=1400):
     print(f"{png}: {width} x {height} px of {top.name} ({top.dbbox().width():.2f} x {top.dbbox().height():.2f} um)")
 
 
+# needs a Python with the klayout module ($PYTHON_EXE); a missing or empty GDS fails
+USAGE = "usage: layout_png.py LAYOUT.gds PICTURE.png  (the top cell, turned on its side, main layers only)"
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     main(sys.argv[1], sys.argv[2])
