@@ -5,6 +5,15 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 
 # ---------------------------------------------------------------- sizes (from the netlists)
+# W is the finger width; a device of nf fingers may hold fingers of several netlist devices, which its
+# S/D wiring sorts out (LVS merges parallel fingers):
+#  cmfb: ms = MS2A+MS1A, MS1B+MS2B; mb0h = half of MB0 (W 4 nf 2); mnq = MN3+MN1 (drain X), MN2+MN4
+#        (drain CMC); mr = MR1, MR2
+#  ota:  mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
+#        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 (A B B A A B B A); mt1 = MT x4 + MB2 x2;
+#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1, A B B A); mp3 = MP3A/B (W 4.8 as 2 x 2.4);
+#        mpxy = MPX, MPY (cmfb); mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
+#  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
 # name          generator                     W     L    nf
 set SZ {
   ms            sky130_fd_pr__nfet_01v8       3     4    2
@@ -31,8 +40,7 @@ set SZ {
   tgni          sky130_fd_pr__nfet_01v8       0.42  0.15 1
   tgpi          sky130_fd_pr__pfet_01v8       0.84  0.2  1
 }
-# (tg*: the transmission gate of cells/tgate.sch, pass pair and its local inverter)
-# MIM unit: cap_mim_m3_1 3 x 3 um
+# MIM unit: cap_mim_m3_1 3 x 3 um (Cs 1, Ci 4 and Cc 2 a side, 2 dummies)
 set CAPW 3
 
 # ---------------------------------------------------------------- drawing helpers
@@ -136,6 +144,9 @@ set c1 0.9; set c2 2.5
 ptap 0.3 0.125 3.3 0.295; h m1 0.21 0 $TGW 0.4
 rect nwell 0 2.58 $TGW $TGH
 ntap 0.3 6.015 3.3 6.185; h m1 6.1 0 $TGW 0.4
+# the pass nfet has only its bottom gate contact and the pass pfet only its top one, so that the A and B
+# verticals run clear between them; the pfets sit high enough that their own n-well (drawn round the
+# bottom gate contact of the inverter pfet) stays inside the cell's well, 0.38 um from the nfet
 dev tmn tgn $c1 2.2 0 1
 dev tmni tgni $c2 1.62 1 1
 dev tmp tgp $c1 5.25 1 0
@@ -150,8 +161,9 @@ v1 0.55 1.4
 v1 1.25 1.4
 v1 1.75 [padbot tmn]
 # inverter nfet source to VSS (m2 over the EN bar), drains (ENB) up to the pass pfet's top pad
-set yi [expr {1.41}]
-set yp [expr {3.67}]
+# (vias on the inverter's 0.44 um pitch stripes: narrow m1 and m2, the metal lengthened along the stripe)
+set yi 1.41
+set yp 3.67
 foreach {x y} [list [cx tmni 0] $yi [cx tmni 0] 0.21 [cx tmni 1] $yi [cx tmpi 1] $yp] {
     v1n $x $y; ctr $x $y 0.13 0.16; paint m1
 }
@@ -179,10 +191,11 @@ ptap 19.615 0.2 19.785 $YPW
 # ---- MIM array, 4 columns x 4 rows of 3 x 3 um units, turned so that each unit's bottom-plate contact
 # strip lies north of its top plate. Rows (bottom to top): Cc (bottom plates on VSS, the low-impedance
 # side, design review T8), Ci, Ci (bottom plates on the outputs, top plates on the summing nodes),
-# dummy / Cs / Cs / dummy (Cs bottom plates on the switched left plates). Every Ci and Cs unit has units
-# on all sides but the array's outer edge; the dummies have both plates on VSS. Pitches: 4.6 um across
-# and 6 um between rows of different bottom plates keep each MIM 1.34 um from any other plate (capm.11);
-# no metal3 but the plates lies in the array.
+# dummy / Cs / Cs / dummy (Cs bottom plates on the switched left plates). Each Ci and Cs unit has a unit
+# at the same pitch on every side that faces into the array; the outer columns and the Cs row face the
+# array's edge (a ring of dummies does not fit in 20 um). The dummies have both plates on VSS. Pitches:
+# 4.6 um across and 6 um between rows of different bottom plates keep each MIM 1.34 um from any other
+# plate (capm.11); no metal3 but the plates lies in the array.
 set CX {3.1 7.7 12.3 16.9}
 set XON 0.25; set XOP 19.75; set XIP 0.9; set XIN 19.1; set XJP 1.6; set XJN 18.4
 set CY {2.7 8.75 14.01 20.06}
