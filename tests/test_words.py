@@ -93,6 +93,34 @@ class Decoder(unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(float(values["word_err_lsb"]), 100.0, delta=0.3)
 
+    def test_signed_error_offset_and_difference(self):
+        # Row 1 reads 40 LSB high, row 2 100 LSB high: the offset is +70, the difference of the two words is
+        # 60 LSB off its ideal. A sign swapped (ideal - word) would give -70; a missed pair would give no figure.
+        code, values, _ = self.run_tool(table_text([(2.61e-6, 16384 + 40, vin_at(0.25)), (53.81e-6, 32768 + 100, vin_at(0.5))]), 2)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(float(values["row1_dev_lsb"]), 40.0, delta=0.3)
+        self.assertAlmostEqual(float(values["row2_dev_lsb"]), 100.0, delta=0.3)
+        self.assertAlmostEqual(float(values["offset_lsb"]), 70.0, delta=0.3)
+        self.assertAlmostEqual(float(values["diff_err_lsb"]), 60.0, delta=0.5)
+
+    def test_offset_negative_and_difference_in_both_orders(self):
+        # Both rows 300 LSB low: a pure offset, so the difference error is 0 whichever row comes first.
+        low, high = (16384 - 300, vin_at(0.25)), (49152 - 300, vin_at(0.75))
+        for first, second in ((low, high), (high, low)):
+            code, values, _ = self.run_tool(table_text([(2.61e-6, *first), (53.81e-6, *second)]), 2)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(float(values["offset_lsb"]), -300.0, delta=0.3)
+            self.assertAlmostEqual(float(values["diff_err_lsb"]), 0.0, delta=1.0)
+
+    def test_worst_difference_over_pairs(self):
+        self.assertEqual(words.difference_error([(100, 100.0), (210, 200.0), (280, 300.0)]), 30.0)
+        self.assertEqual(words.difference_error([(280, 300.0), (210, 200.0), (100, 100.0)]), 30.0)
+
+    def test_one_row_has_no_difference(self):
+        code, values, _ = self.run_tool(table_text([(2.61e-6, 16390, vin_at(0.25))]), 1)
+        self.assertEqual(code, 0)
+        self.assertNotIn("diff_err_lsb", values)
+
     def test_rising_edges_only(self):
         time = [0, 1, 2, 3, 4, 5]
         pulse = [0, 0, 1.8, 1.8, 0, 0]

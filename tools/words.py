@@ -8,8 +8,11 @@ window's start (the last rising edge of FIRST before READY, which should lie 511
 takes the ideal word as 65536 (VIN - VMIN) / (VMAX - VMIN) with each voltage averaged over the window's 512
 periods at the macro's pins, clipped to 0..65535.
 
-Prints, for row k = 1, 2, ...:  row<k>_word, row<k>_ideal, row<k>_err_lsb, and then word_err_lsb (the worst)
-and rows_read. Exits non-zero on a missing or garbled table, a missing column, or a READY count other than
+Prints, for row k = 1, 2, ...:  row<k>_word, row<k>_ideal, row<k>_err_lsb (|word - ideal|) and row<k>_dev_lsb
+(word - ideal, signed), and then word_err_lsb (the worst |word - ideal|), offset_lsb (the mean of the signed
+errors: a column's offset, its fixed pattern before trim) and, with two rows or more, diff_err_lsb (the worst
+|(word_k - word_j) - (ideal_k - ideal_j)| over the pairs of rows: what remains when the offset cancels), and
+rows_read. Exits non-zero on a missing or garbled table, a missing column, or a READY count other than
 --rows.
 """
 
@@ -120,6 +123,11 @@ def decode(table, period):
     return results
 
 
+def difference_error(results):
+    """The worst |(word_k - word_j) - (ideal_k - ideal_j)| over every pair of rows."""
+    return max(abs((wk - wj) - (ik - ij)) for j, (wj, ij) in enumerate(results) for wk, ik in results[j + 1:])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("table")
@@ -137,7 +145,11 @@ def main(argv=None):
         print(f"row{k}_word = {word}")
         print(f"row{k}_ideal = {ideal:.1f}")
         print(f"row{k}_err_lsb = {abs(word - ideal):.1f}")
+        print(f"row{k}_dev_lsb = {word - ideal:.1f}")
     print(f"word_err_lsb = {max(abs(word - ideal) for word, ideal in results):.1f}")
+    print(f"offset_lsb = {sum(word - ideal for word, ideal in results) / len(results):.1f}")
+    if len(results) > 1:
+        print(f"diff_err_lsb = {difference_error(results):.1f}")
     print(f"rows_read = {len(results)}")
     return 0
 
