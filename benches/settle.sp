@@ -1,49 +1,52 @@
 * settle: integrator settling to 0.1% of a full-scale step in phi2
-*
-* The integrator with its bias, phase generator and comparator (as its load), the pixel model on VIN
-* (testbed.inc, with the bias cell's x5 IBIAS mirror as the follower's load, so the column line's kick and
-* recovery are in the step, finding R6). BIT is forced from the bench to pick the DAC level. Between tests
-* RST holds the integrator cleared while the pixel moves; each test is one clean cycle:
-*   A: VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs / Ci)(VIN - VMIN), about +0.35 V
-*   B: VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.35 V
-*   C: VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.17 V  (switches near mid-scale, finding R4)
-*   D: VIN at 0.9 V, DAC VMIN: about +0.17 V
-* t_settle_ns: from P2's rise, the last moment the differential output is more than 0.1% of the full-scale
-* step (0.1% of 0.35 V at g = 1/4) away from its value at the end of phi2; the worst of the four tests.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the pixel model drives VIN, loaded by the bias cell's x5 IBIAS mirror, so the column line's kick and
+* recovery are in the step (design review R6)
 .include inc/testbed.inc
 .include ../spice/integrator.spice
-vxph XPH 0 pwl(0 {1e-15*(pwr(10, 7*0.99) - 1)} 3.2u {1e-15*(pwr(10, 7*0.99) - 1)}
-+ 3.21u {1e-15*(pwr(10, 7*0.01) - 1)} 5.2u {1e-15*(pwr(10, 7*0.01) - 1)}
-+ 5.21u {1e-15*(pwr(10, 7*0.5) - 1)})
-vbit bit_src 0 pwl(0 0 3.2u 0 3.201u {vdd} 8.2u {vdd} 8.201u 0)
+* Four tests, one clean cycle each, 1 us apart; between them RST holds the integrator cleared while the
+* pixel moves (the column line settles in under 0.5 us after the largest step). BIT is forced from the
+* bench to pick the DAC level:
+*   A (1.5 us): VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs/Ci)(VIN - VMIN), about +0.35 V
+*   B (2.5 us): VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.35 V
+*   C (3.5 us): VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.17 V (switches near mid-scale, review R4)
+*   D (4.5 us): VIN at 0.9 V, DAC VMIN: about +0.17 V
+vxph XPH 0 pwl(0 {1e-15*(pwr(10, 7*0.99) - 1)} 1.7u {1e-15*(pwr(10, 7*0.99) - 1)}
++ 1.71u {1e-15*(pwr(10, 7*0.01) - 1)} 2.7u {1e-15*(pwr(10, 7*0.01) - 1)}
++ 2.71u {1e-15*(pwr(10, 7*0.5) - 1)})
+vbit bit_src 0 pwl(0 0 1.7u 0 1.701u {vdd} 4.2u {vdd} 4.201u 0)
 rbit bit_src BIT 1k
-vrst rst_src 0 pwl(0 {vdd} 2.98u {vdd} 2.981u 0 3.13u 0 3.131u {vdd} 4.98u {vdd} 4.981u 0 5.13u 0 5.131u {vdd}
-+ 6.98u {vdd} 6.981u 0 7.13u 0 7.131u {vdd} 8.98u {vdd} 8.981u 0 9.13u 0 9.131u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 1.48u {vdd} 1.481u 0 1.63u 0 1.631u {vdd} 2.48u {vdd} 2.481u 0 2.63u 0 2.631u {vdd}
++ 3.48u {vdd} 3.481u 0 3.63u 0 3.631u {vdd} 4.48u {vdd} 4.481u 0 4.63u 0 4.631u {vdd})
 rrst rst_src RST_IN 100
 vpd pd 0 dc 0
 xbias VDDA 0 pd IBIAS VIN VCMO IB_OTA IB_CMFB bias
 xph VDDA 0 CLK pd RST_IN BIT P1 P1D P2 P2D P1H P1L P2H P2L RST phasegen
 xdut VDDA 0 VIN VMAX VMIN P1 P1D P2 P2D P1H P1L P2H P2L RST IB_OTA IB_CMFB VCMO OUTP OUTN integrator
+* the comparator as the integrator's load, its outputs on about one gate each
 xcmp VDDA 0 OUTP OUTN P1 pd Q QB comparator
 cq Q 0 5f
 cqb QB 0 5f
 .options method=gear reltol=1e-4 klu
-.tran 0.1n 9.2u 0 0.5n
+* 0.5 ns at most between points: the settling tail is read to 0.35 mV
+.tran 0.1n 4.7u 0 0.5n
 .control
 save OUTP OUTN P2 VDDA
 run
 let vth = 0.5*v(VDDA)[length(v(VDDA))-1]
 let vod = v(OUTP) - v(OUTN)
+* 0.1% of the full-scale step, 0.35 V at g = 1/4
 let tol = 0.001*0.35
-meas tran ta0 when v(P2)=$&vth rise=1 td=3.0u
+* each test's phi2: from P2's rise to its fall (the fall searched from the rise)
+meas tran ta0 when v(P2)=$&vth rise=1 td=1.5u
 meas tran ta1 when v(P2)=$&vth fall=1 td=$&ta0
-meas tran tb0 when v(P2)=$&vth rise=1 td=5.0u
+meas tran tb0 when v(P2)=$&vth rise=1 td=2.5u
 meas tran tb1 when v(P2)=$&vth fall=1 td=$&tb0
-meas tran tc0 when v(P2)=$&vth rise=1 td=7.0u
+meas tran tc0 when v(P2)=$&vth rise=1 td=3.5u
 meas tran tc1 when v(P2)=$&vth fall=1 td=$&tc0
-meas tran td0 when v(P2)=$&vth rise=1 td=9.0u
+meas tran td0 when v(P2)=$&vth rise=1 td=4.5u
 meas tran td1 when v(P2)=$&vth fall=1 td=$&td0
+* the value at the end of phi2: 0.2 ns before P2 falls
 let tae = ta1 - 0.2e-9
 let tbe = tb1 - 0.2e-9
 let tce = tc1 - 0.2e-9
@@ -56,6 +59,8 @@ meas tran vc0 find vod at=$&tc0
 meas tran vce find vod at=$&tce
 meas tran vd0 find vod at=$&td0
 meas tran vde find vod at=$&tde
+* t_settle: from P2's rise, the last moment the differential output is more than tol from its value at the
+* end of phi2; the worst of the four tests is t_settle_ns
 let ts_a = vecmax(time*(time gt ta0)*(time lt tae)*(abs(vod - vae) gt tol)) - ta0
 let ts_a = ts_a*(ts_a gt 0)
 let ts_b = vecmax(time*(time gt tb0)*(time lt tbe)*(abs(vod - vbe) gt tol)) - tb0
