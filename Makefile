@@ -57,7 +57,7 @@ test: all logic-test
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
 SIM := signoff sim
-.PHONY: rows column r3 ron noise-known design-runs plots crossings
+.PHONY: rows column r3 ron noise-known design-runs plots crossings mismatch
 # the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
 rows: all
 	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
@@ -68,6 +68,11 @@ column: all
 # design review R3: OTA gain, output CM error and headroom at full swing over 20 fixed-seed mismatch samples (tt)
 r3: all
 	$(SIM) signoff/altcolsd.toml headroom --corner tt --samples 20 --out build/runs/r3 -j 4
+
+# design review T10: the whole column converts two levels in 8 fixed-seed mismatch samples at ss_cold and ff_hot
+# (each sample's offset and the error of the difference of its two words; doc/runs.md records them)
+mismatch: all
+	$(SIM) benches/design.toml mismatch --corner ss_cold,ff_hot --samples 8 --out build/runs/mismatch -j 6
 
 # design review T3: each block's shortest bench at the crossings of the locked corners (benches/design.toml)
 CROSSINGS := x_ss_rclow_hot,x_ss_rclow_cold,x_ff_rchigh_cold,x_ff_rchigh_cold_lv,x_ff_hot_lv,x_ss_cold_trough,x_ss_hot_trough
