@@ -4,20 +4,20 @@
 * recovery are in the step (design review R6)
 .include inc/testbed.inc
 .include ../spice/integrator.spice
-* Four tests, one clean cycle each, 1 us apart; between them RST holds the integrator cleared while the
-* pixel moves (the column line settles in under 0.5 us after the largest step). BIT is forced from the
-* bench to pick the DAC level:
-*   A (1.5 us): VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs/Ci)(VIN - VMIN), about +0.35 V
-*   B (2.5 us): VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.35 V
-*   C (3.5 us): VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.17 V (switches near mid-scale, review R4)
-*   D (4.5 us): VIN at 0.9 V, DAC VMIN: about +0.17 V
-vxph XPH 0 pwl(0 {1e-15*(pwr(10, 7*0.99) - 1)} 1.7u {1e-15*(pwr(10, 7*0.99) - 1)}
-+ 1.71u {1e-15*(pwr(10, 7*0.01) - 1)} 2.7u {1e-15*(pwr(10, 7*0.01) - 1)}
-+ 2.71u {1e-15*(pwr(10, 7*0.5) - 1)})
-vbit bit_src 0 pwl(0 0 1.7u 0 1.701u {vdd} 4.2u {vdd} 4.201u 0)
+* Four tests, one clean cycle each, 0.5 us apart, the first once the bias has settled (0.4 us at the latest);
+* between them RST holds the integrator cleared while the pixel moves (the column line slews its 0.7 V step
+* in about 0.1 us and settles in 0.2 us more). BIT is forced from the bench to pick the DAC level:
+*   A (1.0 us): VIN at 0.99 of the span (1.243 V), DAC VMIN: step +(2 Cs/Ci)(VIN - VMIN), about +0.35 V
+*   B (1.5 us): VIN at 0.01 of the span (0.557 V), DAC VMAX: about -0.35 V
+*   C (2.0 us): VIN at 0.9 V (0.5 of the span), DAC VMAX: about -0.17 V (switches near mid-scale, review R4)
+*   D (2.5 us): VIN at 0.9 V, DAC VMIN: about +0.17 V
+vxph XPH 0 pwl(0 {1e-15*(pwr(10, 7*0.99) - 1)} 1.2u {1e-15*(pwr(10, 7*0.99) - 1)}
++ 1.21u {1e-15*(pwr(10, 7*0.01) - 1)} 1.7u {1e-15*(pwr(10, 7*0.01) - 1)}
++ 1.71u {1e-15*(pwr(10, 7*0.5) - 1)})
+vbit bit_src 0 pwl(0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0)
 rbit bit_src BIT 1k
-vrst rst_src 0 pwl(0 {vdd} 1.48u {vdd} 1.481u 0 1.63u 0 1.631u {vdd} 2.48u {vdd} 2.481u 0 2.63u 0 2.631u {vdd}
-+ 3.48u {vdd} 3.481u 0 3.63u 0 3.631u {vdd} 4.48u {vdd} 4.481u 0 4.63u 0 4.631u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 0.98u {vdd} 0.981u 0 1.13u 0 1.131u {vdd} 1.48u {vdd} 1.481u 0 1.63u 0 1.631u {vdd}
++ 1.98u {vdd} 1.981u 0 2.13u 0 2.131u {vdd} 2.48u {vdd} 2.481u 0 2.63u 0 2.631u {vdd})
 rrst rst_src RST_IN 100
 vpd pd 0 dc 0
 xbias VDDA 0 pd IBIAS VIN VCMO IB_OTA IB_CMFB bias
@@ -29,7 +29,7 @@ cq Q 0 5f
 cqb QB 0 5f
 .options method=gear reltol=1e-4 klu
 * 0.5 ns at most between points: the settling tail is read to 0.35 mV
-.tran 0.1n 4.7u 0 0.5n
+.tran 0.1n 2.7u 0 0.5n
 .control
 save OUTP OUTN P2 VDDA
 run
@@ -38,13 +38,13 @@ let vod = v(OUTP) - v(OUTN)
 * 0.1% of the full-scale step, 0.35 V at g = 1/4
 let tol = 0.001*0.35
 * each test's phi2: from P2's rise to its fall (the fall searched from the rise)
-meas tran ta0 when v(P2)=$&vth rise=1 td=1.5u
+meas tran ta0 when v(P2)=$&vth rise=1 td=1.0u
 meas tran ta1 when v(P2)=$&vth fall=1 td=$&ta0
-meas tran tb0 when v(P2)=$&vth rise=1 td=2.5u
+meas tran tb0 when v(P2)=$&vth rise=1 td=1.5u
 meas tran tb1 when v(P2)=$&vth fall=1 td=$&tb0
-meas tran tc0 when v(P2)=$&vth rise=1 td=3.5u
+meas tran tc0 when v(P2)=$&vth rise=1 td=2.0u
 meas tran tc1 when v(P2)=$&vth fall=1 td=$&tc0
-meas tran td0 when v(P2)=$&vth rise=1 td=4.5u
+meas tran td0 when v(P2)=$&vth rise=1 td=2.5u
 meas tran td1 when v(P2)=$&vth fall=1 td=$&td0
 * the value at the end of phi2: 0.2 ns before P2 falls
 let tae = ta1 - 0.2e-9
