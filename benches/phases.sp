@@ -1,7 +1,10 @@
-* phases: non-overlap, delays and current of the phase generator
+* phases: non-overlap, delays, DAC gating and current of the phase generator
 * CLK (10 MHz, 50% duty, 1 ns edges, ten cycles from 50 ns) through 100 Ohm. PD is high until 230 ns (all
-* phases must be low with CLK running), low for eight cycles, and high again from 1030 ns with CLK stopped. BIT (a comparator-like output through 1 kOhm) changes
-* 8 ns after each CLK rise and alternates (three pulses, low from 858 ns), so P1H/P1L/P2H/P2L all switch. RST_IN is high for one cycle.
+* phases must be low with CLK running), low for eight cycles, and high again from 1030 ns with CLK stopped.
+* BIT (a comparator-like output through 1 kOhm) alternates over three pulses: it rises 5 ns after a CLK rise (a
+* decision about 3 ns after phi1 rises, as the comparator makes it) and falls 10 ns after a CLK rise (about phi1
+* rise + 7 to 8.5 ns over the corners: a decision near its 8 ns limit), low from 860 ns, so P1H/P1L/P2H/P2L all
+* switch. RST_IN is high for one cycle.
 * Loads, on their own supply: real tgate cells (P1: 2 + the comparator's CLK, P2: 2, P1D P2D P1H P1L P2H
 * P2L: 1 each, RST: 3), each tgate from a 0.8 V source onto 20 fF, and 5 fF of wire on every output.
 * Prints, over the active cycles (after 240 ns): t_nonoverlap_min_ns (a phase's rise after the last fall of
@@ -10,6 +13,14 @@
 * P2, both edges), t_p1_rise_ns (CLK 50% rise to P1 50% rise, worst), i_phase_ua (average I(VDDA) of the
 * phase generator over four cycles), pd_errors (phases high or RST low in PD, at 200 ns and at the end) and
 * i_pd_na (average I(VDDA) from 1100 ns, PD high, CLK stopped).
+* DAC gating (design review T4): t_dac_close_min_ns / t_dac_close_max_ns (P1H or P1L rise after P1's rise: at
+* least 8 ns, BIT's valid time, and short enough for the lower branch to settle in the rest of phi1);
+* dac_switchings (P1H/P1L rises after the first in one phi1, or P2H/P2L in one phi2: the DAC changing its
+* level within a phase; 0); t_open_min_ns (each left-plate gate P1D/P1H/P1L, P2D/P2H/P2L falling after its
+* phase's P1/P2 fall, 50% to 50%: bottom-plate sampling; -1 if one fell while its phase was still high);
+* dac_overlap_ns (time P1H and P1L, or P2H and P2L, are both above 0.3 V, counted by whole solver steps: the
+* DAC tgates conduct nothing beyond their off leakage below about 0.58 V at any corner, so a gate partly on
+* counts).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -22,7 +33,7 @@ vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 10)
 rclk clks clk 100
 vpd  pds 0 pwl(0 {vdd} 230n {vdd} 231n 0 1030n 0 1031n {vdd})
 rpd  pds pd 100
-vbit bits 0 pulse(0 {vdd} 358n 1n 1n 99n 200n 3)
+vbit bits 0 pulse(0 {vdd} 355n 1n 1n 104n 200n 3)
 rbit bits bit 1k
 vrst rsts 0 pwl(0 0 550n 0 551n {vdd} 650n {vdd} 651n 0)
 rrst rsts rst_in 100
@@ -101,6 +112,13 @@ let dmin = 1
 let dmax = 0
 let tp1 = 0
 let ovl = 0
+let dcmin = 1
+let dcmax = 0
+let nsw = 0
+let n1dac = 0
+let n2dac = 0
+let omin = 1
+let operr = 0
 let pderr = 0
 * crossing flags: the loop below only looks at time points where some pin crosses VDDA/2
 let cr = t[1,n-1] * 0
@@ -137,6 +155,7 @@ while i < n
         let ovl = ovl + 1
       end
       let lr1 = tc
+      let n1dac = 0
       if lck > 0
         if tc - lck > tp1
           let tp1 = tc - lck
@@ -157,6 +176,13 @@ while i < n
     else
       let d = tc - lfp1
       let lf1 = tc
+      if x1[i] > vh
+        let operr = operr + 1
+      else
+        if d < omin
+          let omin = d
+        end
+      end
     end
     if lr1 > 0
       if d < dmin
@@ -174,8 +200,28 @@ while i < n
       if (x2[i] > vh) + (x2d[i] > vh) + (x2h[i] > vh) + (x2l[i] > vh) > 0
         let ovl = ovl + 1
       end
+      let n1dac = n1dac + 1
+      if n1dac > 1
+        let nsw = nsw + 1
+      end
+      if lr1 > 0
+        let dc = tc - lr1
+        if dc < dcmin
+          let dcmin = dc
+        end
+        if dc > dcmax
+          let dcmax = dc
+        end
+      end
     else
       let lf1 = tc
+      if x1[i] > vh
+        let operr = operr + 1
+      else
+        if tc - lfp1 < omin
+          let omin = tc - lfp1
+        end
+      end
     end
   end
   if (x1l[i-1] - vh) * (x1l[i] - vh) < 0
@@ -185,8 +231,28 @@ while i < n
       if (x2[i] > vh) + (x2d[i] > vh) + (x2h[i] > vh) + (x2l[i] > vh) > 0
         let ovl = ovl + 1
       end
+      let n1dac = n1dac + 1
+      if n1dac > 1
+        let nsw = nsw + 1
+      end
+      if lr1 > 0
+        let dc = tc - lr1
+        if dc < dcmin
+          let dcmin = dc
+        end
+        if dc > dcmax
+          let dcmax = dc
+        end
+      end
     else
       let lf1 = tc
+      if x1[i] > vh
+        let operr = operr + 1
+      else
+        if tc - lfp1 < omin
+          let omin = tc - lfp1
+        end
+      end
     end
   end
   if (x2[i-1] - vh) * (x2[i] - vh) < 0
@@ -203,6 +269,7 @@ while i < n
         let ovl = ovl + 1
       end
       let lr2 = tc
+      let n2dac = 0
     else
       let lfp2 = tc
     end
@@ -218,6 +285,13 @@ while i < n
     else
       let d = tc - lfp2
       let lf2 = tc
+      if x2[i] > vh
+        let operr = operr + 1
+      else
+        if d < omin
+          let omin = d
+        end
+      end
     end
     if lr2 > 0
       if d < dmin
@@ -235,8 +309,19 @@ while i < n
       if (x1[i] > vh) + (x1d[i] > vh) + (x1h[i] > vh) + (x1l[i] > vh) > 0
         let ovl = ovl + 1
       end
+      let n2dac = n2dac + 1
+      if n2dac > 1
+        let nsw = nsw + 1
+      end
     else
       let lf2 = tc
+      if x2[i] > vh
+        let operr = operr + 1
+      else
+        if tc - lfp2 < omin
+          let omin = tc - lfp2
+        end
+      end
     end
   end
   if (x2l[i-1] - vh) * (x2l[i] - vh) < 0
@@ -246,8 +331,19 @@ while i < n
       if (x1[i] > vh) + (x1d[i] > vh) + (x1h[i] > vh) + (x1l[i] > vh) > 0
         let ovl = ovl + 1
       end
+      let n2dac = n2dac + 1
+      if n2dac > 1
+        let nsw = nsw + 1
+      end
     else
       let lf2 = tc
+      if x2[i] > vh
+        let operr = operr + 1
+      else
+        if tc - lfp2 < omin
+          let omin = tc - lfp2
+        end
+      end
     end
   end
   end
@@ -272,6 +368,18 @@ while k < 2
   let pderr = pderr + npd
   let k = k + 1
 end
+* DAC overlap: both gates of one phase above 0.3 V, counted over whole solver steps (either end)
+let on1 = (x1h gt 0.3) * (x1l gt 0.3)
+let on2 = (x2h gt 0.3) * (x2l gt 0.3)
+let both = ((on1[1,n-1] + on1[0,n-2] + on2[1,n-1] + on2[0,n-2]) gt 0) * act
+let dac_overlap_ns = mean((t[1,n-1] - t[0,n-2]) * both) * length(both) / 1e-9
+let t_dac_close_min_ns = dcmin / 1e-9
+let t_dac_close_max_ns = dcmax / 1e-9
+let dac_switchings = nsw
+let t_open_min_ns = omin / 1e-9
+if operr > 0
+  let t_open_min_ns = -1
+end
 let t_nonoverlap_min_ns = gmin / 1e-9
 if ovl > 0
   let t_nonoverlap_min_ns = -1
@@ -291,5 +399,10 @@ echo "t_p1_rise_ns = $&t_p1_rise_ns"
 echo "i_phase_ua = $&i_phase_ua"
 echo "pd_errors = $&pd_errors"
 echo "i_pd_na = $&i_pd_na"
+echo "t_dac_close_min_ns = $&t_dac_close_min_ns"
+echo "t_dac_close_max_ns = $&t_dac_close_max_ns"
+echo "dac_switchings = $&dac_switchings"
+echo "t_open_min_ns = $&t_open_min_ns"
+echo "dac_overlap_ns = $&dac_overlap_ns"
 .endc
 .end
