@@ -20,7 +20,7 @@
 * phase's P1/P2 fall, 50% to 50%: bottom-plate sampling; -1 if one fell while its phase was still high);
 * dac_overlap_ns (time P1H and P1L, or P2H and P2L, are both above 0.3 V, counted by whole solver steps: the
 * DAC tgates conduct nothing beyond their off leakage below about 0.58 V at any corner, so a gate partly on
-* counts).
+* counts); dac_in_reset (P1H/P1L rises while RST is high: the phi1 DAC stays open in reset; 0).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -119,6 +119,7 @@ let n1dac = 0
 let n2dac = 0
 let omin = 1
 let operr = 0
+let nrst = 0
 let pderr = 0
 * crossing flags: the loop below only looks at time points where some pin crosses VDDA/2
 let cr = t[1,n-1] * 0
@@ -204,6 +205,9 @@ while i < n
       if n1dac > 1
         let nsw = nsw + 1
       end
+      if xr[i] > vh
+        let nrst = nrst + 1
+      end
       if lr1 > 0
         let dc = tc - lr1
         if dc < dcmin
@@ -234,6 +238,9 @@ while i < n
       let n1dac = n1dac + 1
       if n1dac > 1
         let nsw = nsw + 1
+      end
+      if xr[i] > vh
+        let nrst = nrst + 1
       end
       if lr1 > 0
         let dc = tc - lr1
@@ -376,6 +383,7 @@ let dac_overlap_ns = mean((t[1,n-1] - t[0,n-2]) * both) * length(both) / 1e-9
 let t_dac_close_min_ns = dcmin / 1e-9
 let t_dac_close_max_ns = dcmax / 1e-9
 let dac_switchings = nsw
+let dac_in_reset = nrst
 let t_open_min_ns = omin / 1e-9
 if operr > 0
   let t_open_min_ns = -1
@@ -404,5 +412,6 @@ echo "t_dac_close_max_ns = $&t_dac_close_max_ns"
 echo "dac_switchings = $&dac_switchings"
 echo "t_open_min_ns = $&t_open_min_ns"
 echo "dac_overlap_ns = $&dac_overlap_ns"
+echo "dac_in_reset = $&dac_in_reset"
 .endc
 .end

@@ -15,8 +15,8 @@ VDD = 1.8
 PERIOD = 100 * NS
 EDGE = 0.2 * NS          # every edge is a straight ramp this long, centred on its time
 RISES = [10 * NS + k * PERIOD for k in range(6)]   # P1 rises; high for 49 ns
-NAMES = ["time", "v(vdda)", "v(bit)", "v(xdut.xmod.p1)", "v(xdut.xmod.p1h)", "v(xdut.xmod.p1l)", "v(xdut.xmod.p2h)",
-         "v(xdut.xmod.p2l)"]
+NAMES = ["time", "v(vdda)", "v(bit)", "v(xdut.xmod.p1)", "v(xdut.xmod.rst)", "v(xdut.xmod.p1h)", "v(xdut.xmod.p1l)",
+         "v(xdut.xmod.p2h)", "v(xdut.xmod.p2l)"]
 
 
 def pulses(edges, start_high=False):
@@ -37,10 +37,12 @@ def value(points, t):
     return points[-1][1]
 
 
-def table_text(bit_edges, gates=None, names=None, garble=None, stop=6 * PERIOD + 20 * NS):
-    """A wrdata-like table: P1 from RISES, BIT changing at bit_edges, gates {name: edges} for the DAC gates."""
+def table_text(bit_edges, gates=None, names=None, garble=None, stop=6 * PERIOD + 20 * NS, reset=()):
+    """A wrdata-like table: P1 from RISES, BIT changing at bit_edges, gates {name: edges} for the DAC gates, RST
+    changing at the times in reset."""
     p1 = pulses([edge for rise in RISES for edge in (rise, rise + 49 * NS)])
-    signals = {"v(vdda)": [(0.0, VDD)], "v(bit)": pulses(bit_edges), "v(xdut.xmod.p1)": p1}
+    signals = {"v(vdda)": [(0.0, VDD)], "v(bit)": pulses(bit_edges), "v(xdut.xmod.p1)": p1,
+               "v(xdut.xmod.rst)": pulses(reset)}
     for gate in ("p1h", "p1l", "p2h", "p2l"):
         signals[f"v(xdut.xmod.{gate})"] = pulses((gates or {}).get(gate, []))
     times = {n * 5 * NS for n in range(int(stop / (5 * NS)) + 1)}
@@ -99,12 +101,24 @@ class Counter(unittest.TestCase):
         code, values, out = self.run_tool(table_text([5 * NS]))
         self.assertEqual((code, values["bit_edges_stray"]), (0, "1"))
 
+    def test_late_edges_in_reset_counted_apart(self):
+        # RST high over cycles 0-2 (falling at CLK rise, 1 ns before rise 3): a late edge at rise 1 + 20 ns is a reset
+        # edge, not stray; the same late edge in cycle 3, out of reset, is stray; a legal edge counts as neither.
+        reset = [0.5 * NS, RISES[3] - 1 * NS]
+        edges = [RISES[1] + 20 * NS, RISES[2] + 3 * NS, RISES[3] + 20 * NS]
+        code, values, _ = self.run_tool(table_text(edges, reset=reset))
+        self.assertEqual(code, 0)
+        self.assertEqual((values["bit_edges_stray"], values["bit_edges_reset"]), ("1", "1"))
+        self.assertEqual((values["p1_rises"], values["p1_rises_running"]), ("6", "3"))
+        code, values, _ = self.run_tool(table_text(edges))
+        self.assertEqual((values["bit_edges_stray"], values["bit_edges_reset"]), ("2", "0"))
+
     def test_columns_in_another_order(self):
         # The same columns in another order, each under its own name, give the same answer.
         edges = [RISES[1] + 3 * NS, RISES[2] + 50 * NS]
         text = table_text(edges)
         lines = [line.split() for line in text.strip().split("\n")]
-        order = [0, 3, 2, 1, 7, 6, 5, 4]
+        order = [0, 3, 4, 2, 1, 8, 7, 6, 5]
         shuffled = "\n".join(" ".join(line[i] for i in order) for line in lines) + "\n"
         code, values, _ = self.run_tool(shuffled)
         self.assertEqual((code, values["bit_edges_stray"]), (0, "1"))
@@ -120,7 +134,7 @@ class Counter(unittest.TestCase):
         self.assertIn("P1", err)
 
     def test_missing_columns_fail(self):
-        for dropped in ("v(bit)", "v(xdut.xmod.p1)", "v(vdda)"):
+        for dropped in ("v(bit)", "v(xdut.xmod.p1)", "v(vdda)", "v(xdut.xmod.rst)"):
             names = [name if name != dropped else "v(other)" for name in NAMES]
             code, values, err = self.run_tool(table_text([RISES[1] + 3 * NS], names=names))
             self.assertNotEqual(code, 0, dropped)
@@ -163,7 +177,7 @@ class Counter(unittest.TestCase):
         self.assertEqual((code, values["dac_overlap_ns"]), (0, "0.0000"))
 
     def test_overlap_needs_its_columns(self):
-        names = NAMES[:4]
+        names = NAMES[:5]
         code, _, err = self.run_tool(table_text([RISES[1] + 3 * NS], names=names), "--overlap")
         self.assertNotEqual(code, 0)
         self.assertIn("no column", err)

@@ -3,15 +3,18 @@
 
 Input: a table written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) from the solver's own
 time points, not linearized, so that edge times keep their precision. It holds at least the columns time, v(vdda),
-v(bit) and v(xdut.xmod.p1); with --overlap also v(xdut.xmod.p1h), p1l, p2h and p2l.
+v(bit), v(xdut.xmod.p1) and v(xdut.xmod.rst); with --overlap also v(xdut.xmod.p1h), p1l, p2h and p2l.
 
 Stray BIT edges. The comparator is clocked by P1: it decides after P1 rises, and the ports table gives BIT as valid
 from that rise + 8 ns to the next one. The phase generator closes the phi1 DAC switch only after that time and the
 logic samples BIT at CLK fall, so an edge in (rise, rise + 8 ns] is the comparator's decision, and any other edge is a
 flip of a held latch: it moves the DAC level within a phase, or makes the DAC and the decimator disagree. An edge is a
 crossing of VDDA/2 (the gates that read BIT switch near half their supply), in either direction, interpolated
-between the solver's points; one exactly at rise + 8 ns is still legal. Prints bit_edges_stray, bit_edges and
-p1_rises, and one line a stray edge (its time and its distance from the last P1 rise).
+between the solver's points; one exactly at rise + 8 ns is still legal. While the integrator is held in reset (RST,
+the phase generator's output, above VDDA/2) the reset holds the comparator's input at zero, so a decision may come
+late (metastable, resolved by the solver's rounding); there BIT moves nothing, as the phi1 DAC stays open and the
+logic starts no window, so such an edge is counted apart (bit_edges_reset), not as stray. Prints bit_edges_stray,
+bit_edges_reset, bit_edges, p1_rises and p1_rises_running (out of reset), and one line a stray edge (its time and its distance from the last P1 rise).
 
 DAC overlap (--overlap). The time during which P1H and P1L, or P2H and P2L, are both above 0.3 V, interpolated
 between the solver's points. A DAC transmission gate whose EN sits at 0.3 V conducts no more than its off leakage at
@@ -26,7 +29,7 @@ import argparse
 import bisect
 import sys
 
-from words import DecodeError, column, read_table
+from words import DecodeError, column, read_table, value_at
 
 BIT_VALID = 8e-9          # BIT is valid from P1's rise + 8 ns (ports table)
 ROUNDING = 1e-15          # an edge within 1 fs of the window's end is on it (rounding of interpolated times)
@@ -58,7 +61,8 @@ def check_p1(rises, falls, period):
 
 
 def stray_edges(table, period):
-    """(stray edges as [(time, time since the last P1 rise or None)], all BIT edges, P1 rises)."""
+    """(stray edges as [(time, time since the last P1 rise or None)], late edges in reset, all BIT edges, P1 rises,
+    P1 rises out of reset)."""
     time = table["time"]
     vdda = column(table, "vdda")
     if not (1.4 < min(vdda) and max(vdda) < 2.2):
@@ -67,14 +71,19 @@ def stray_edges(table, period):
     p1 = crossings(time, column(table, "xdut.xmod.p1"), half)
     rises = [edge for edge, rising in p1 if rising]
     check_p1(rises, [edge for edge, rising in p1 if not rising], period)
+    rst = column(table, "xdut.xmod.rst")
     edges = [edge for edge, _ in crossings(time, column(table, "bit"), half)]
-    stray = []
+    stray, in_reset = [], 0
     for edge in edges:
         last = bisect.bisect_right(rises, edge)
         since = edge - rises[last - 1] if last else None
         if since is None or since > BIT_VALID + ROUNDING:
-            stray.append((edge, since))
-    return stray, len(edges), len(rises)
+            if value_at(time, rst, edge) > value_at(time, vdda, edge) / 2:
+                in_reset += 1
+            else:
+                stray.append((edge, since))
+    running = sum(1 for rise in rises if value_at(time, rst, rise) <= value_at(time, vdda, rise) / 2)
+    return stray, in_reset, len(edges), len(rises), running
 
 
 def above(t0, t1, v0, v1, level):
@@ -106,7 +115,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = read_table(args.table)
-        stray, edges, rises = stray_edges(table, args.period)
+        stray, in_reset, edges, rises, running = stray_edges(table, args.period)
         if args.overlap:
             time = table["time"]
             gates = {name: column(table, f"xdut.xmod.{name}") for name in ("p1h", "p1l", "p2h", "p2l")}
@@ -118,8 +127,10 @@ def main(argv=None):
         where = "before any P1 rise" if since is None else f"P1 rise + {since * 1e9:.3f} ns"
         print(f"stray BIT edge at {edge * 1e6:.6f} us ({where})")
     print(f"bit_edges_stray = {len(stray)}")
+    print(f"bit_edges_reset = {in_reset}")
     print(f"bit_edges = {edges}")
     print(f"p1_rises = {rises}")
+    print(f"p1_rises_running = {running}")
     if args.overlap:
         print(f"dac_overlap_p1_ns = {overlaps[0] * 1e9:.4f}")
         print(f"dac_overlap_p2_ns = {overlaps[1] * 1e9:.4f}")
