@@ -5,28 +5,24 @@
 * READY rises at about 53.76 us. The pixel sits at 0.618 of the span (a golden-ratio level, finding R8 of the
 * design review) from the start. 50 mV peak-to-peak 10 kHz ripple on VDDA (testbed.inc).
 * tools/words.py (the bench's post) decodes the word at READY and prints word_err_lsb = |word - ideal|.
+* Every whole-column bench writes bits.dat (VDDA, BIT, P1, RST and the DAC gates at the solver's own points) for
+* tools/bitedges.py: bit_edges_stray (BIT edges outside P1 rise .. + 8 ns) and dac_overlap_ns (review T2, T4).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include inc/testbed.inc
-.include ../spice/altcolsd.spice
+.include inc/column.inc
 .param level=0.618
 vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}
 vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 rpd pd_src PD 100
 vrow row_src 0 pwl(0 0 2.56u 0 2.561u {vddd} 2.66u {vddd} 2.661u 0)
 rrow row_src ROW 100
-xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
-+ WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
-* the logic's input and output loads: about one gate each
-cl_bit BIT 0 3f
-cl_rdy READY 0 3f
-.options method=gear reltol=1e-3 klu xtrtol=7
 .tran 5n 54u
 .control
-save VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
+save VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 run
-linearize VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 set wr_singlescale
 set wr_vecnames
+wrdata bits.dat VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
+linearize VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 wrdata column.dat VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 .endc
 .end

@@ -3,9 +3,12 @@
 * PD high from the start, CLK held low, ROW low; the references and the pixel stay on. Analog current =
 * I(VDDA) + I(IBIAS) (finding R10: PD opens the IBIAS branch, so the bench's mirror output rises to its
 * supply and carries nothing), averaged from 200 ns to 1 us of a transient (an operating point may leave
-* latches undefined). Both parts are printed.
+* latches undefined). Both parts are printed. The column is placed here, not by inc/column.inc, as its CLK pin
+* sits on a stopped clock; the solver options are the other whole-column benches' (inc/solver.inc). bits.dat as in
+* every whole-column bench (tools/bitedges.py); PD holds RST high, so a BIT edge here counts in bit_edges_reset.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include inc/testbed.inc
+.include inc/solver.inc
 .include ../spice/altcolsd.spice
 .param level=0.618
 vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}
@@ -21,11 +24,18 @@ rclk_stop clk_stop_src CLK_STOP 100
 cpark CLK 0 10f
 cl_bit BIT 0 3f
 cl_rdy READY 0 3f
-.options method=gear klu xtrtol=7
 .tran 1n 1u
-.meas tran i_vdda avg i(vsup_a) from=200n to=1u
-.meas tran i_ibias avg i(vam_ibias) from=200n to=1u
-.meas tran i_pd_ua param='(-i_vdda + i_ibias)*1e6'
-.meas tran i_pd_vdda_ua param='-i_vdda*1e6'
-.meas tran i_pd_ibias_ua param='i_ibias*1e6'
+.control
+save i(vsup_a) i(vam_ibias) VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
+run
+meas tran i_vdda avg i(vsup_a) from=200n to=1u
+meas tran i_ibias avg i(vam_ibias) from=200n to=1u
+let i_pd_ua = (-i_vdda + i_ibias)*1e6
+let i_pd_vdda_ua = -i_vdda*1e6
+let i_pd_ibias_ua = i_ibias*1e6
+print i_pd_ua i_pd_vdda_ua i_pd_ibias_ua
+set wr_singlescale
+set wr_vecnames
+wrdata bits.dat VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
+.endc
 .end

@@ -6,9 +6,10 @@
 * the follower against the macro's 10 uA load. Windows start at the CLK rises of 2.61, 53.81 and 105.01 us;
 * READY rises at about 53.76, 104.96 and 156.16 us. tools/words.py decodes the words and prints
 * word_err_lsb, the worst |word - ideal| of the three.
+* Every whole-column bench writes bits.dat (VDDA, BIT, P1, RST and the DAC gates at the solver's own points) for
+* tools/bitedges.py: bit_edges_stray (BIT edges outside P1 rise .. + 8 ns) and dac_overlap_ns (review T2, T4).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include inc/testbed.inc
-.include ../spice/altcolsd.spice
+.include inc/column.inc
 .param x1={1e-15*(pwr(10, 7*0.038) - 1)} x2={1e-15*(pwr(10, 7*0.382) - 1)} x3={1e-15*(pwr(10, 7*0.962) - 1)}
 vxph XPH 0 pwl(0 {x3} 2.56u {x3} 2.57u {x1} 53.76u {x1} 53.77u {x2} 104.96u {x2} 104.97u {x3})
 vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
@@ -16,18 +17,14 @@ rpd pd_src PD 100
 vrow row_src 0 pwl(0 0 2.56u 0 2.561u {vddd} 2.66u {vddd} 2.661u 0
 + 53.76u 0 53.761u {vddd} 53.86u {vddd} 53.861u 0 104.96u 0 104.961u {vddd} 105.06u {vddd} 105.061u 0)
 rrow row_src ROW 100
-xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
-+ WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
-cl_bit BIT 0 3f
-cl_rdy READY 0 3f
-.options method=gear reltol=1e-3 klu xtrtol=7
 .tran 5n 156.3u
 .control
-save VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
+save VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 run
-linearize VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 set wr_singlescale
 set wr_vecnames
+wrdata bits.dat VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
+linearize VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 wrdata rows.dat VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 .endc
 .end

@@ -7,24 +7,23 @@
 *   t_wake_us = max(bias within 1%, first valid bit) - 1 us
 * Finding R1: the summing nodes' common mode at rst_int release and at the first valid bit (vcmi = VMIN).
 * Finding R11: the phase generator's non-overlap and delayed copies, read off the running column.
+* Every whole-column bench writes bits.dat (VDDA, BIT, P1, RST and the DAC gates at the solver's own points) for
+* tools/bitedges.py: bit_edges_stray (BIT edges outside P1 rise .. + 8 ns) and dac_overlap_ns (review T2, T4).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include inc/testbed.inc
-.include ../spice/altcolsd.spice
+.include inc/column.inc
 .param level=0.618
 vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}
 vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 rpd pd_src PD 100
 vrow row_src 0 dc 0
 rrow row_src ROW 100
-xdut VDDA VDDD 0 VIN VMAX VMIN IBIAS CLK ROW PD BIT
-+ WORD15 WORD14 WORD13 WORD12 WORD11 WORD10 WORD9 WORD8 WORD7 WORD6 WORD5 WORD4 WORD3 WORD2 WORD1 WORD0 READY altcolsd
-cl_bit BIT 0 3f
-cl_rdy READY 0 3f
-.options method=gear reltol=1e-3 klu xtrtol=7
 .tran 0.5n 4u
 .control
-save VDDD VMIN xdut.rst_int xdut.xmod.xbias.vr xdut.xmod.p1 xdut.xmod.p1d xdut.xmod.p2 xdut.xmod.p2d xdut.xmod.xint.inp xdut.xmod.xint.inn
+save VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VMIN xdut.rst_int xdut.xmod.xbias.vr xdut.xmod.p1d xdut.xmod.p2 xdut.xmod.p2d xdut.xmod.xint.inp xdut.xmod.xint.inn
 run
+set wr_singlescale
+set wr_vecnames
+wrdata bits.dat VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
 let vth = 0.5*v(VDDD)[length(v(VDDD))-1]
 meas tran t_rst_rel when v(xdut.rst_int)=$&vth fall=1 td=1u
 meas tran t_p1_valid when v(xdut.xmod.p1)=$&vth rise=1 td=$&t_rst_rel
