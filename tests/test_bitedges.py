@@ -140,6 +140,28 @@ class Counter(unittest.TestCase):
             self.assertNotEqual(code, 0, dropped)
             self.assertIn("no column", err)
 
+    def test_repeated_time_accepted_falling_time_refused(self):
+        # The solver's points can print at one time (10 fs apart): a repeated line gives the same answer; a time that
+        # falls is a garbled table and fails.
+        edges = [RISES[1] + 3 * NS, RISES[2] + 50.45 * NS]
+        lines = table_text(edges).strip().split("\n")
+        repeated = "\n".join(lines[:40] + [lines[39]] + lines[40:]) + "\n"
+        code, values, _ = self.run_tool(repeated)
+        self.assertEqual((code, values["bit_edges_stray"], values["bit_edges"]), (0, "1", "2"))
+        swapped = "\n".join(lines[:40] + [lines[41], lines[40]] + lines[42:]) + "\n"
+        code, values, err = self.run_tool(swapped)
+        self.assertNotEqual(code, 0)
+        self.assertIn("time does not rise", err)
+
+    def test_value_at_repeated_time(self):
+        time, values = [0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 3.0, 5.0]
+        self.assertEqual(bitedges.value_at(time, values, 1.0), 3.0)
+        self.assertEqual(bitedges.value_at(time, values, 1.5), 4.0)
+        self.assertEqual(bitedges.value_at(time, values, 0.5), 0.5)
+        self.assertEqual(bitedges.value_at(time, values, 2.0), 5.0)
+        with self.assertRaises(bitedges.DecodeError):
+            bitedges.value_at(time, values, 2.5)
+
     def test_garbled_line_fails(self):
         code, values, err = self.run_tool(table_text([RISES[1] + 3 * NS], garble=30))
         self.assertNotEqual(code, 0)

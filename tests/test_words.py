@@ -127,6 +127,13 @@ class Decoder(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertIn("3 expected", err)
 
+    def test_repeated_time_fails(self):
+        # words.py reads linearized tables, whose time always rises: a repeated time is a garbled table.
+        lines = table_text([(2.61e-6, 5, VMIN)]).split("\n")
+        code, _, err = self.run_tool("\n".join(lines[:30] + [lines[29]] + lines[30:]), 1)
+        self.assertNotEqual(code, 0)
+        self.assertIn("time does not rise", err)
+
     def test_empty_table_fails(self):
         code, _, _ = self.run_tool("time v(vin)\n", 1)
         self.assertNotEqual(code, 0)

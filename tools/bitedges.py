@@ -2,7 +2,7 @@
 """BIT-edge and DAC-overlap counter of the whole-column benches.
 
 Input: a table written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) from the solver's own
-time points, not linearized, so that edge times keep their precision. It holds at least the columns time, v(vdda),
+time points, not linearized, so that edge times keep their precision (two points may print at one time). It holds at least the columns time, v(vdda),
 v(bit), v(xdut.xmod.p1) and v(xdut.xmod.rst); with --overlap also v(xdut.xmod.p1h), p1l, p2h and p2l.
 
 Stray BIT edges. The comparator is clocked by P1: it decides after P1 rises, and the ports table gives BIT as valid
@@ -29,7 +29,7 @@ import argparse
 import bisect
 import sys
 
-from words import DecodeError, column, read_table, value_at
+from words import DecodeError, column, read_table
 
 BIT_VALID = 8e-9          # BIT is valid from P1's rise + 8 ns (ports table)
 ROUNDING = 1e-15          # an edge within 1 fs of the window's end is on it (rounding of interpolated times)
@@ -47,6 +47,17 @@ def crossings(time, values, levels):
             share = before / (before - after)
             found.append((time[i - 1] + share * (time[i] - time[i - 1]), after >= 0))
     return found
+
+
+def value_at(time, values, when):
+    """values at when, interpolated; where the table repeats a time, the last point of it."""
+    at = bisect.bisect_right(time, when)
+    if at == 0 or (at == len(time) and when > time[-1]):
+        raise DecodeError(f"{when:.4g} s lies outside the table")
+    if at == len(time) or time[at - 1] == when:
+        return values[at - 1]
+    share = (when - time[at - 1]) / (time[at] - time[at - 1])
+    return values[at - 1] + share * (values[at] - values[at - 1])
 
 
 def check_p1(rises, falls, period):
@@ -114,7 +125,7 @@ def main(argv=None):
     parser.add_argument("--overlap", action="store_true", help="also the DAC gates' overlap (P1H/P1L, P2H/P2L)")
     args = parser.parse_args(argv)
     try:
-        table = read_table(args.table)
+        table = read_table(args.table, equal_times=True)
         stray, in_reset, edges, rises, running = stray_edges(table, args.period)
         if args.overlap:
             time = table["time"]

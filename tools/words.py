@@ -27,8 +27,9 @@ class DecodeError(Exception):
     pass
 
 
-def read_table(path):
-    """{column name in lower case: list of floats} from a wrdata file with one time column and a header."""
+def read_table(path, equal_times=False):
+    """{column name in lower case: list of floats} from a wrdata file with one time column and a header. Time must
+    rise; with equal_times, a time may repeat (the solver's own points, printed to 10 fs, can fall on one value)."""
     try:
         with open(path) as stream:
             lines = [line.split() for line in stream if line.strip()]
@@ -50,7 +51,7 @@ def read_table(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns.get(names[0])
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    if any(later < earlier or (later == earlier and not equal_times) for earlier, later in zip(time, time[1:])):
         raise DecodeError(f"{path}: time does not rise")
     columns["time"] = time
     return columns
