@@ -57,7 +57,7 @@ test: all logic-test
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
 SIM := signoff sim
-.PHONY: rows column r3 ron noise-known design-runs plots crossings mismatch
+.PHONY: rows column r3 ron noise noise-known draws design-runs plots crossings mismatch
 # the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
 rows: all
 	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
@@ -67,7 +67,7 @@ column: all
 
 # design review R3: OTA gain, output CM error and headroom at full swing over 20 fixed-seed mismatch samples (tt)
 r3: all
-	$(SIM) signoff/altcolsd.toml headroom --corner tt --samples 20 --out build/runs/r3 -j 4
+	$(SIM) signoff/altcolsd.toml headroom --corner tt --samples 20 --out build/runs/r3 -j 1
 
 # design review T10: the whole column converts two levels in 8 fixed-seed mismatch samples at ss_cold and ff_hot
 # (each sample's offset and the error of the difference of its two words; doc/runs.md records them)
@@ -88,6 +88,14 @@ ron: all
 # amplifier, a resistor's 4kTR as its input noise); fails when a figure is more than 3% off
 noise-known: all
 	$(SIM) benches/design.toml noise_known --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/runs/noise_known -j 1
+
+# design review T1: input-referred noise per sample (the OTA's term and kT/Cs) at every corner, for the model
+noise: all
+	$(SIM) benches/design.toml noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/runs/noise -j 1
+
+# design review T10: the mismatch spread of one device drawn as m=8, as 8 fingers and as 8 instances
+draws: all
+	$(SIM) benches/design.toml draws --corner tt --samples 40 --out build/runs/draws -j 1
 
 # the block benches that no row judges, at the extremes
 design-runs: all

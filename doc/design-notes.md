@@ -71,6 +71,17 @@ corner named) unless a note says otherwise.
 3. Power-down current with CLK running: 66-123 nA in the CLK input inverter. Fix: the inverted clock is
    NOR2(PD, CLK).
 
+4. The DAC made before it broke (design review T4). Symptom: P1D, about 1 ns after phi1, closed the DAC
+   switch of the old bit while BIT settles about 3 ns after phi1; when the bit changed, P1H and P1L overlapped
+   for a gate delay and joined VMAX to VMIN through two transmission gates, on reference lines the whole
+   array shares. Fix: the phi1 DAC gates close only after P1 delayed by 9-20 ns over the corners (BIT is
+   valid at P1 + 8 ns) and open on D1 after P1; the phases bench measures the gating and the running column
+   prints dac_overlap_ns (row dac_overlap, 0 ns at every corner).
+5. Late BIT edges in reset. Symptom: the edge counter found BIT edges well after the decision window while
+   rst_int was high. Cause: the reset holds the comparator's input at zero, so its decision comes late, and
+   with the phi1 DAC following it the late decision switched the shared references. Fix: the phi1 DAC stays
+   open in reset (phases bench: dac_in_reset = 0); the counter reads RST and counts edges in reset apart.
+
 ## benches
 
 1. `let x = a > b` in an ngspice .control block is an output redirection (it wrote files named after the
@@ -163,6 +174,14 @@ corner named) unless a note says otherwise.
    Symptom: "This VVP simulation has already run and can not be reused". Cause: ngspice's Icarus interface
    runs one Icarus engine per simulation. Fix: one wrapper, rtl/altcolsd_logic.sv, holds both; in silicon
    coef_gen stays once at the array's edge.
+5. Words hung on the solver's time grid (design review T2). Symptom: at ff_cold, cycle 154, the comparator's
+   held latch flipped rail to rail in one 0.15 ns step at CLK fall + 0.45 ns with its inputs, clock and
+   supply static (gear, reltol 1e-3, xtrtol 7): one bit, 155 LSB, the row read 201 LSB; with a 2 ns maximum
+   step the flips moved and the row read 359 LSB. Cause: numerical; the comparator replayed alone with the
+   saved inputs holds. Fix: reltol 5e-4 in benches/inc/solver.inc, which every whole-column bench includes:
+   at ff_cold and tt the row reads the same word with a 5 ns and a 2 ns maximum step (doc/runs.md), and no
+   BIT edge falls outside the decision window; tools/bitedges.py counts such edges in every whole-column
+   run (rows bit_edges_*, at most 0). 3e-4 held as well at 1.25 times the run time.
 
 ## noise estimate
 
