@@ -1,17 +1,11 @@
-bias_pd: bias cell in power-down, then two wake-ups (restart after a second PD pulse)
-* VDDA steady at {vdd}. PD is high from the start, falls at 1 us, rises again at 4 us and falls
-* at 5 us (1 ns edges through 1 kohm). Prints:
-*   i_pd_bias_ua      I(VDDA) + I(IBIAS) of the bias cell in PD, average over 0.2-1.0 us
-*   i_pd2_bias_ua     the same over 4.2-5.0 us (after running: PD leaves no current behind)
-*   t_wake_bias_us    PD fall at 1 us to the last moment v(xdut.vr) is outside +/-1% of its value
-*                     at 3.9 us
-*   t_rewake_bias_us  the same for the PD fall at 5 us, final value at 8 us
-* Loads as in the startup bench: consumer NMOS diodes, the pixel follower with 1.5 pF, 20 fF on VCMO.
+* bias_pd: bias cell in power-down, then two wake-ups (restart after a second PD pulse)
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
+* VDDA steady at {vdd}
 vsup vsup 0 {vdd}
 rsup vsup vdda 2
+* PD is high from the start, falls at 1 us, rises again at 4 us and falls at 5 us (1 ns edges through 1 kohm)
 vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
 rpd pdsrc pd 1k
 
@@ -24,6 +18,7 @@ vmib ibm ibias 0
 
 xdut vdda 0 pd ibias icol vcmo ib_ota ib_cmfb bias
 
+* loads as in the startup bench: consumer NMOS diodes, the pixel follower with 1.5 pF, 20 fF on VCMO
 vmota ib_ota ota_d 0
 xdota ota_d ota_d 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmcmfb ib_cmfb cmfb_d 0

@@ -1,13 +1,4 @@
 * cmp: comparator decision time, decision errors and supply current
-* Double-tail latched comparator clocked by a P1-like CLK (10 MHz, 1 ns edges, through 100 Ohm). Each input comes
-* from a source through 10 kOhm with 80 fF on the node (the integrator output it reads). Inputs step 10 ns
-* after each CLK fall through +1 mV, -1 mV, +0.4 V, -0.4 V, +0.1 mV, -0.1 mV (differential) at a common
-* mode of 0.8 V, then 0.6 V, then 1.0 V (18 decisions after one -0.4 V warm-up decision), so that Q toggles
-* at every correct decision. Then PD rises with +0.4 V applied for two cycles: Q must stay low, QB high.
-* Q and QB each drive two kit inverters (logic input, phasegen BIT input; own supply) and 5 fF of wire.
-* Prints t_cmp_ns (worst CLK 50% rise to the last 50% crossing of Q or QB), errors (wrong decisions and
-* wrong PD states), i_cmp_ua (average I(VDDA) over the 18 decisions), i_pd_na (average I(VDDA) in PD, CLK
-* still running).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -15,14 +6,16 @@ vsup vdda 0 {vdd}
 vlog vlog 0 {vdd}
 vss  vss  0 0
 
-* clock: P1-like edge through 100 Ohm
+* clock: P1-like edge through 100 Ohm (10 MHz, 1 ns edges)
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 rclk clks clk 100
-* power-down: rises 40 ns before the 20th CLK rise
+* power-down: rises 40 ns before the 20th CLK rise; then, with +0.4 V applied for two cycles, Q must stay low, QB high
 vpd  pds 0 pwl(0 0 1960n 0 1961n {vdd})
 rpd  pds pd 100
 
-* inputs through the integrator's output impedance
+* inputs through the integrator's output impedance. Inputs step 10 ns after each CLK fall through +1 mV,
+* -1 mV, +0.4 V, -0.4 V, +0.1 mV, -0.1 mV (differential) at a common mode of 0.8 V, then 0.6 V, then 1.0 V
+* (18 decisions after one -0.4 V warm-up decision), so that Q toggles at every correct decision
 vinp inps 0 pwl(
 + 0n 0.60000 160n 0.60000 161n 0.80050 260n 0.80050 261n 0.79950 360n 0.79950 361n 1.00000 460n 
 + 1.00000 461n 0.60000 560n 0.60000 561n 0.80005 660n 0.80005 661n 0.79995 760n 0.79995 761n 
@@ -37,14 +30,16 @@ vinn inns 0 pwl(
 + 0.80000 1161n 0.59995 1260n 0.59995 1261n 0.60005 1360n 0.60005 1361n 0.99950 1460n 0.99950 
 + 1461n 1.00050 1560n 1.00050 1561n 0.80000 1660n 0.80000 1661n 1.20000 1760n 1.20000 1761n 
 + 0.99995 1860n 0.99995 1861n 1.00005 1960n 1.00005 1961n 0.60000 2060n 0.60000 2061n 0.60000 )
+* each input comes from its source through 10 kOhm with 80 fF on the node (the integrator output it reads)
 rinp inps inp 10k
 rinn inns inn 10k
 cinp inp 0 80f
 cinn inn 0 80f
 
+* the double-tail latched comparator, clocked by the P1-like CLK
 xdut vdda vss inp inn clk pd q qb comparator
 
-* loads: logic input and phasegen BIT input (kit inverters) plus 5 fF wire, on each output
+* loads: logic input and phasegen BIT input (kit inverters, on their own supply) plus 5 fF wire, on each output
 xlq1n q1 q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlq1p q1 q vlog vlog sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlq2n q2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

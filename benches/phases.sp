@@ -1,26 +1,4 @@
 * phases: non-overlap, delays, DAC gating and current of the phase generator
-* CLK (10 MHz, 50% duty, 1 ns edges, ten cycles from 50 ns) through 100 Ohm. PD is high until 230 ns (all
-* phases must be low with CLK running), low for eight cycles, and high again from 1030 ns with CLK stopped.
-* BIT (a comparator-like output through 1 kOhm) alternates over three pulses: it rises 5 ns after a CLK rise (a
-* decision about 3 ns after phi1 rises, as the comparator makes it) and falls 10 ns after a CLK rise (about phi1
-* rise + 7 to 8.5 ns over the corners: a decision near its 8 ns limit), low from 860 ns, so P1H/P1L/P2H/P2L all
-* switch. RST_IN is high for one cycle.
-* Loads, on their own supply: real tgate cells (P1: 2 + the comparator's CLK, P2: 2, P1D P2D P1H P1L P2H
-* P2L: 1 each, RST: 3), each tgate from a 0.8 V source onto 20 fF, and 5 fF of wire on every output.
-* Prints, over the active cycles (after 240 ns): t_nonoverlap_min_ns (a phase's rise after the last fall of
-* the other phase's delayed copies P1D/P1H/P1L or P2D/P2H/P2L; -1 if one was still high), overlaps (rises
-* seen while any pin of the other phase was high), t_delay_min_ns / t_delay_max_ns (P1D after P1, P2D after
-* P2, both edges), t_p1_rise_ns (CLK 50% rise to P1 50% rise, worst), i_phase_ua (average I(VDDA) of the
-* phase generator over four cycles), pd_errors (phases high or RST low in PD, at 200 ns and at the end) and
-* i_pd_na (average I(VDDA) from 1100 ns, PD high, CLK stopped).
-* DAC gating (design review T4): t_dac_close_min_ns / t_dac_close_max_ns (P1H or P1L rise after P1's rise: at
-* least 8 ns, BIT's valid time, and short enough for the lower branch to settle in the rest of phi1);
-* dac_switchings (P1H/P1L rises after the first in one phi1, or P2H/P2L in one phi2: the DAC changing its
-* level within a phase; 0); t_open_min_ns (each left-plate gate P1D/P1H/P1L, P2D/P2H/P2L falling after its
-* phase's P1/P2 fall, 50% to 50%: bottom-plate sampling; -1 if one fell while its phase was still high);
-* dac_overlap_ns (time P1H and P1L, or P2H and P2L, are both above 0.3 V, counted by whole solver steps: the
-* DAC tgates conduct nothing beyond their off leakage below about 0.58 V at any corner, so a gate partly on
-* counts); dac_in_reset (P1H/P1L rises while RST is high: the phi1 DAC stays open in reset; 0).
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -29,18 +7,28 @@ vlsup vlsup 0 {vdd}
 vss   vss   0 0
 vsig  sig   0 0.8
 
+* CLK: 10 MHz, 50% duty, 1 ns edges, ten cycles from 50 ns, through 100 Ohm
 vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 10)
 rclk clks clk 100
+* PD is high until 230 ns (all phases must be low with CLK running), low for eight cycles, and high again
+* from 1030 ns with CLK stopped
 vpd  pds 0 pwl(0 {vdd} 230n {vdd} 231n 0 1030n 0 1031n {vdd})
 rpd  pds pd 100
+* BIT (a comparator-like output through 1 kOhm) alternates over three pulses: it rises 5 ns after a CLK rise
+* (a decision about 3 ns after phi1 rises, as the comparator makes it) and falls 10 ns after a CLK rise (about
+* phi1 rise + 7 to 8.5 ns over the corners: a decision near its 8 ns limit), low from 860 ns, so P1H/P1L/P2H/P2L
+* all switch
 vbit bits 0 pulse(0 {vdd} 355n 1n 1n 104n 200n 3)
 rbit bits bit 1k
+* RST_IN is high for one cycle
 vrst rsts 0 pwl(0 0 550n 0 551n {vdd} 650n {vdd} 651n 0)
 rrst rsts rst_in 100
 
 xdut vdda vss clk pd rst_in bit p1 p1d p2 p2d p1h p1l p2h p2l rst phasegen
 
-* loads: tgate EN pins (A from 0.8 V, B onto 20 fF), comparator CLK, 5 fF wire each
+* loads, on their own supply: real tgate cells by their EN pins (P1: 2 + the comparator's CLK, P2: 2, P1D P2D
+* P1H P1L P2H P2L: 1 each, RST: 3), each tgate from a 0.8 V source (A) onto 20 fF (B), and 5 fF of wire on
+* every output
 xl1a sig b1a p1 vlsup vss tgate
 xl1b sig b1b p1 vlsup vss tgate
 vci1 cip 0 0.81

@@ -1,13 +1,10 @@
 * ron: on-resistance of the tgate switch against VIN, and its off leakage
-* R_on = 10 mV / I through an on tgate whose two sides sit at VIN and VIN - 10 mV, VIN swept over
-* 0.45..1.35 V (VMIN..VMAX plus margin). EN is driven at {vdd}. tau = R_on x Cs (Cs = 20 fF).
-* Off leakage: two off tgates (EN low) with 0.55 V across them, summing-node side at vcmi = 0.55 V:
-* other side at 0 V and at 1.1 V; the larger current is printed.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vsup vdda 0 {vdd}
 vss  vss  0 0
+* EN is driven at {vdd}
 ven  en   0 {vdd}
 vdis dis  0 0
 
@@ -16,7 +13,7 @@ vin  a  0 0.9
 vdv  a  b 0.01
 xon  a b en vdda vss tgate
 
-* off switches, 0.55 V across
+* off switches (EN low), 0.55 V across: summing-node side at vcmi = 0.55 V, other side at 0 V and at 1.1 V
 vsn1 sn1 0 0.55
 vlo  lo  0 0
 xoff1 sn1 lo dis vdda vss tgate
@@ -26,7 +23,9 @@ xoff2 sn2 hi dis vdda vss tgate
 
 .control
 set noaskquit
+* VIN swept over 0.45..1.35 V (VMIN..VMAX plus margin)
 dc vin 0.45 1.35 0.005
+* R_on = 10 mV / I through the on tgate, whose two sides sit at VIN and VIN - 10 mV
 let ron = 0.01 / abs(i(vdv))
 let n = length(ron)
 let k = 0
@@ -39,9 +38,11 @@ while k < n
 end
 let ron_max_kohm = ron[imax] / 1e3
 let ron_vin_worst_v = v(a)[imax]
+* tau = R_on x Cs (Cs = 20 fF)
 let tau_ns_worst = ron[imax] * 20e-15 / 1e-9
 let il1 = abs(i(vlo)[0])
 let il2 = abs(i(vhi)[0])
+* off leakage: the larger current of the two off tgates is printed
 let ileak_off_pa = il1 / 1e-12
 if il2 > il1
   let ileak_off_pa = il2 / 1e-12

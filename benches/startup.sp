@@ -1,4 +1,4 @@
-startup: bias start-up on a slow supply ramp and a fast supply edge
+* startup: bias start-up on a slow supply ramp and a fast supply edge
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param tramp=10u tedge=10n

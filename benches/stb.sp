@@ -1,26 +1,12 @@
 * stb: loop gain of the ota's differential loop and of the cmfb loop (Tian's double injection)
-*
-* Each loop is broken at the OTA's outputs: a 0 V probe source between the OTA pin (o) and the load
-* node (l) that carries Ci, the cmfb gates, the comparator input and the wire estimate, and a current
-* source into l. One probe pair, in both halves: antiphase for the differential (DM) loop, in phase for
-* the common-mode (CM) loop. Two .ac runs: voltage injection (kv=1) and current injection (ki=1).
-*   Tv = -v(o)/v(l)               (voltage run)
-*   Ti = i(vp)/(1 - i(vp))        (current run; i(vp) flows from l into the OTA output)
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* with DM/CM sums and differences of the two halves in place of the single-ended values.
-* Four copies of the integrator network: phi2 (integrating: Cs's right plate on the summing node)
-* and phi1 (hold: Cs's right plate on vcmi, only Ci on the summing node), each for DM and CM.
-* Each copy is biased by its own bias cell (IB_OTA, IB_CMFB and VCMO, as in the column; design review
-* T3), whose IBIAS pin takes 2 uA from a kit PMOS mirror and whose ICOL pin sinks the column load
-* from a 0.9 V bench source. Switches are kit nfet_01v8_lvt W=1 L=0.15, on with the gate at vdd and off at 0 V.
-* Phase margin = 180 + phase(T) at the last fall of |T| through 1; pm_dm_deg and pm_cm_deg are the
-* lower of phi1 and phi2. dc_gain_db: (OUTP-OUTN)/(INP-INN) at 1 kHz in the phi2 network.
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* two .ac runs: voltage injection (kv=1) and current injection (ki=1)
 .param kv=1 ki=0
 
 vdda vdda 0 {vdd}
 vvmin vmin 0 0.55
+* each copy's ICOL pin sinks the column load from a 0.9 V bench source
 vicol icol 0 0.9
 vpd pd 0 0
 
@@ -30,14 +16,19 @@ iref bref 0 2u
 xbr bref bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 .subckt loop vdda vss vmin vbg bref icol pd ph2=1 sg=180
-* this copy's bias cell, its IBIAS from the bench mirror
+* each copy is biased by its own bias cell (IB_OTA, IB_CMFB and VCMO, as in the column; design review T3),
+* its IBIAS from the bench mirror
 xmbo ibias bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbias vdda vss pd ibias icol vcmo ibo ibc bias
+* switches are kit nfet_01v8_lvt W=1 L=0.15, on with the gate at vdd and off at 0 V
 vg2 g2 0 {vdd*ph2}
 vg1 g1 0 {vdd*(1-ph2)}
 xdut vdda vss inp inn op on cmc ibo ota
 xcm vdda vss lp ln vcmo cmc ibc cmfb
-* probes: o side = OTA pin, l side = loads
+* probes: o side = OTA pin, l side = loads. Each loop is broken at the OTA's outputs: a 0 V probe source
+* between the OTA pin (o) and the load node (l) that carries Ci, the cmfb gates, the comparator input and the
+* wire estimate, and a current source into l. One probe pair, in both halves: antiphase for the differential
+* (DM) loop, in phase for the common-mode (CM) loop
 vpp lp op dc 0 ac {kv}
 vpn ln on dc 0 ac {kv} {sg}
 ipp 0 lp dc 0 ac {ki}
@@ -83,6 +74,8 @@ cwp lp vss 10f
 cwn ln vss 10f
 .ends loop
 
+* four copies of the integrator network: phi2 (integrating: Cs's right plate on the summing node) and phi1
+* (hold: Cs's right plate on vcmi, only Ci on the summing node), each for DM and CM
 xdm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=180
 xcm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=0
 xdm1 vdda 0 vmin vbg bref icol pd loop ph2=0 sg=180
@@ -106,6 +99,10 @@ alterparam ki=1
 reset
 ac dec 40 1k 10g
 * ac1 = voltage run, ac2 = current run (current plot)
+*   Tv = -v(o)/v(l)               (voltage run)
+*   Ti = i(vp)/(1 - i(vp))        (current run; i(vp) flows from l into the OTA output)
+*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
+* with DM/CM sums and differences of the two halves in place of the single-ended values
 let f = frequency
 * DM, phi2
 let tv = -(ac1.v(xdm2.op) - ac1.v(xdm2.on))/(ac1.v(xdm2.lp) - ac1.v(xdm2.ln))
@@ -135,9 +132,12 @@ let p_dm2 = 180 + cph(t_dm2)*180/pi
 let p_dm1 = 180 + cph(t_dm1)*180/pi
 let p_cm2 = 180 + cph(t_cm2)*180/pi
 let p_cm1 = 180 + cph(t_cm1)*180/pi
-* OTA gain from the voltage run: OUTP - OUTN over INP - INN at the lowest frequency
+* OTA gain from the voltage run: OUTP - OUTN over INP - INN at the lowest frequency (1 kHz), in the phi2
+* network: dc_gain_db
 let a_ol = (ac1.v(xdm2.op) - ac1.v(xdm2.on))/(ac1.v(xdm2.inp) - ac1.v(xdm2.inn))
 let dc_gain_db = db(a_ol[0])
+* phase margin = 180 + phase(T) at the last fall of |T| through 1; pm_dm_deg and pm_cm_deg are the lower of
+* phi1 and phi2
 meas ac f_dm2 when m_dm2=1 fall=last
 meas ac f_dm1 when m_dm1=1 fall=last
 meas ac f_cm2 when m_cm2=1 fall=last

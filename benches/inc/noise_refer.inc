@@ -1,11 +1,11 @@
 * noise_refer.inc: input-referred noise per sample from the phi2 network's summing nodes
-* Needs phi2.inc's nodes and names. An estimate from .noise: ngspice has no periodic noise analysis.
 .control
 op
 let tk = v(tk)
-* the capacitors at the corner's cap setting, read from the instances
+* the capacitors at the corner's cap setting, read from the instances (this file needs phi2.inc's nodes and names)
 let cs = @c.xcsu.c1[capacitance]
 let ci = @c.xci1.c1[capacitance] + @c.xci2.c1[capacitance] + @c.xci3.c1[capacitance] + @c.xci7.c1[capacitance]
+* an estimate from .noise: ngspice has no periodic noise analysis
 * the running loop's noise from 1 MHz (above the 1 GOhm pole; flicker below is in-band input noise, not
 * a per-sample term) to 10 GHz (Cs behind its switch carries no more: across Cs the amplifier's part
 * reads the same to 100 GHz); the last 1 makes ngspice keep each device's part

@@ -1,7 +1,4 @@
 * phi2.inc: the integrating (phi2) network around the amplifier, for the noise benches
-* Nodes: op, on (amplifier outputs), inp, inn (summing nodes), vdda (switch gates), vmin (0.55 V).
-* The deck adds the amplifier between inp/inn and op/on. Names of the four switches are fixed: the
-* referral (noise_refer.inc) takes their noise apart.
 vvmin vmin 0 0.55
 * Ci: 4 units a side, OUTP to INN and OUTN to INP (19.8 fF a unit at tt; read from the instances); Cc: 2 units
 * from each output to VSS, as in spice/integrator.spice
@@ -21,7 +18,8 @@ xcc4 on 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 vin vs 0 dc 0.55 ac 1
 xcsu lu ru sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xcsl ll rl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* the phi2 switches, on (kit nfet_01v8_lvt W=1 L=0.15, gate at vdda, as in the stb bench)
+* the phi2 switches, on (kit nfet_01v8_lvt W=1 L=0.15, gate at vdda, as in the stb bench). Names of the four
+* switches are fixed: the referral (noise_refer.inc) takes their noise apart
 xslu vs vdda lu 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsll vmin vdda ll 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssu ru vdda inn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,85 @@
+# altcolsd bench notes
+
+What the bench decks and includes under benches/ do as a whole: their timing plans, what their figures mean
+and why they are built so. The reasons for single lines sit beside those lines in the decks.
+
+## bias_pd.sp
+
+The bias cell in power-down, then two wake-ups (restart after a second PD pulse). Prints:
+
+- i_pd_bias_ua: I(VDDA) + I(IBIAS) of the bias cell in PD, average over 0.2-1.0 us
+- i_pd2_bias_ua: the same over 4.2-5.0 us (after running: PD leaves no current behind)
+- t_wake_bias_us: PD fall at 1 us to the last moment v(xdut.vr) is outside +/-1% of its value at 3.9 us
+- t_rewake_bias_us: the same for the PD fall at 5 us, final value at 8 us
+
+## cmp.sp
+
+The double-tail latched comparator, clocked by a P1-like CLK, decides 18 times after one warm-up decision,
+then is powered down with its clock still running. Prints:
+
+- t_cmp_ns: worst CLK 50% rise to the last 50% crossing of Q or QB
+- errors: wrong decisions and wrong PD states
+- i_cmp_ua: average I(VDDA) over the 18 decisions
+- i_pd_na: average I(VDDA) in PD, CLK still running
+
+## column.sp
+
+The whole altcolsd column on transistors, one row at 0.618 of the span after wake-up. tools/words.py (the
+bench's post) decodes the word at READY and prints word_err_lsb = |word - ideal|; tools/bitedges.py reads
+bits.dat, which every whole-column bench writes.
+
+## inc/column.inc
+
+One running altcolsd column as every whole-column bench puts it on the testbed: the testbed (testbed.inc),
+the macro's SPICE levels, the column on the bench's nets and the logic's loads. The bench itself drives PD
+(pd_src through rpd), ROW (row_src through rrow) and the pixel's photocurrent XPH, and holds the .tran line
+and the control section. Solver options: solver.inc.
+
+## inc/phi2.inc
+
+The integrating (phi2) network around the amplifier, for the noise benches. Nodes: op, on (amplifier
+outputs), inp, inn (summing nodes), vdda (switch gates), vmin (0.55 V). The deck adds the amplifier between
+inp/inn and op/on. noise_refer.inc needs its nodes and names.
+
+## inc/solver.inc
+
+The solver options of every whole-column bench (the modulator with its logic in Icarus). The reasons for
+gear, klu with xtrtol=7 and reltol=5e-4 sit beside the options line. At 5e-4 the column row reads the same
+word on two time grids (maximum step 5 and 2 ns) at ff_cold and tt, and no BIT edge falls outside the decision
+window. 3e-4 held too, at 1.25 times the run time of 5e-4 (1.5 times that of 1e-3).
+
+## phases.sp
+
+Non-overlap, delays, DAC gating and current of the phase generator. Prints, over the active cycles (after
+240 ns):
+
+- t_nonoverlap_min_ns: a phase's rise after the last fall of the other phase's delayed copies P1D/P1H/P1L or
+  P2D/P2H/P2L; -1 if one was still high
+- overlaps: rises seen while any pin of the other phase was high
+- t_delay_min_ns / t_delay_max_ns: P1D after P1, P2D after P2, both edges
+- t_p1_rise_ns: CLK 50% rise to P1 50% rise, worst
+- i_phase_ua: average I(VDDA) of the phase generator over four cycles
+- pd_errors: phases high or RST low in PD, at 200 ns and at the end
+- i_pd_na: average I(VDDA) from 1100 ns, PD high, CLK stopped
+
+DAC gating (design review T4):
+
+- t_dac_close_min_ns / t_dac_close_max_ns: P1H or P1L rise after P1's rise: at least 8 ns, BIT's valid time,
+  and short enough for the lower branch to settle in the rest of phi1
+- dac_switchings: P1H/P1L rises after the first in one phi1, or P2H/P2L in one phi2: the DAC changing its level
+  within a phase; 0
+- t_open_min_ns: each left-plate gate P1D/P1H/P1L, P2D/P2H/P2L falling after its phase's P1/P2 fall, 50% to
+  50%: bottom-plate sampling; -1 if one fell while its phase was still high
+- dac_overlap_ns: time P1H and P1L, or P2H and P2L, are both above 0.3 V, counted by whole solver steps: the DAC
+  tgates conduct nothing beyond their off leakage below about 0.58 V at any corner, so a gate partly on counts
+- dac_in_reset: P1H/P1L rises while RST is high: the phi1 DAC stays open in reset; 0
+
+## rows.sp
+
+The whole altcolsd column on transistors, three rows with row changes through the pixel. tools/words.py
+decodes the words and prints word_err_lsb, the worst |word - ideal| of the three.
+
+## waves.sp
+
+Integrator outputs and BIT of one running altcolsd column over a few cycles, for the datasheet plot: the
+bench writes waves.dat for tools/plots.py.
