@@ -1,7 +1,4 @@
-// altcolsd_logic: the logic that acts during a column run: the column's col_logic fed by the chip's
-// shared coef_gen. In silicon coef_gen sits once at the array's edge and drives COEF, FIRST and LAST to
-// every column; in the transistor benches both run in this one module because ngspice's Icarus
-// interface (d_cosim, "ivlng") runs a single Icarus engine per simulation.
+// altcolsd_logic: the column's col_logic fed by the chip's shared coef_gen
 `timescale 1ns / 1ps
 module altcolsd_logic (
     input  logic        clk,
@@ -16,6 +13,9 @@ module altcolsd_logic (
 );
     logic [8:0] coef;
 
+    // in silicon coef_gen sits once at the array's edge and drives COEF, FIRST and LAST to every column; in the
+    // transistor benches both run in this one module because ngspice's Icarus interface (d_cosim, "ivlng")
+    // runs a single Icarus engine per simulation
     coef_gen u_coef (.clk(clk), .pd(pd), .row(row), .coef(coef), .first(first), .last(last));
 
     col_logic u_col (.clk(clk), .pd(pd), .row(row), .bit_in(bit_in), .coef(coef), .first(first),

@@ -1,15 +1,4 @@
-// coef_gen: the shared coefficient generator of the altcolsd column array (one a chip).
-//
-// After a ROW strobe (one CLK cycle high, sampled on CLK rise) it counts n = 0..511, one step a CLK rise,
-// and drives the triangular (sinc^2) window of two 256-sample boxcars:
-//   COEF = n + 1      for n = 0..255
-//   COEF = 511 - n    for n = 256..510
-//   COEF = 0          for n = 511             (sum over the window: 65536)
-// FIRST is high during n = 0 and LAST during n = 511. Every output changes on CLK rise; the columns
-// capture COEF, FIRST and LAST with BIT on CLK fall, half a period later, so a column's clock may lag the
-// generator's by up to the half period less the output delay without a hold race.
-// A ROW inside a window restarts it. With no ROW after n = 511 the generator idles with COEF = 0.
-// PD (high = off) resets it asynchronously; its release is synchronised to CLK.
+// coef_gen: shared coefficient generator of the column array
 `timescale 1ns / 1ps
 module coef_gen (
     input  logic       clk,
@@ -19,7 +8,7 @@ module coef_gen (
     output logic       first,
     output logic       last
 );
-    logic [1:0] pd_sync;     // synchronous release of the asynchronous power-down
+    logic [1:0] pd_sync;     // synchronous release of the asynchronous power-down (PD high = off)
     logic       active;      // a window is running
     logic [8:0] n;           // sample index within the window
 
@@ -29,6 +18,9 @@ module coef_gen (
 
     wire run = pd_sync[1];
 
+    // after a ROW strobe (one CLK cycle high, sampled on CLK rise) it counts n = 0..511, one step a CLK rise;
+    // a ROW inside a window restarts it; with no ROW after n = 511 the generator idles with COEF = 0; PD resets
+    // it asynchronously
     always_ff @(posedge clk or posedge pd)
         if (pd) begin
             active <= 1'b0;
@@ -42,7 +34,8 @@ module coef_gen (
         end
 
     // Registered outputs: one CLK rise after the index they follow would be a cycle late, so they are
-    // decoded from the index's next value in the same always_ff.
+    // decoded from the index's next value in the same always_ff. Every output changes on CLK rise; FIRST is
+    // high during n = 0 and LAST during n = 511.
     always_ff @(posedge clk or posedge pd)
         if (pd) begin
             coef  <= 9'd0;
@@ -62,6 +55,10 @@ module coef_gen (
             last  <= 1'b0;
         end
 
+    // the triangular (sinc^2) window of two 256-sample boxcars:
+    //   COEF = n + 1      for n = 0..255
+    //   COEF = 511 - n    for n = 256..510
+    //   COEF = 0          for n = 511             (sum over the window: 65536)
     function automatic logic [8:0] coef_of(input logic [8:0] k);
         if (k < 9'd256)      coef_of = k + 9'd1;
         else if (k < 9'd511) coef_of = 9'd511 - k;

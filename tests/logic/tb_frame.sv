@@ -1,7 +1,4 @@
-// tb_frame: self-checking Icarus bench of the column logic's frame rules (design review R9; second
-// review case 3), around rtl/altcolsd_logic.sv (coef_gen + col_logic). BIT comes from patterns with known
-// words; the bench does not model the modulator. Prints one line per failed expectation and, last,
-// "N passed, N failed"; exits through $fatal when a check failed.
+// tb_frame: frame rules of the column logic
 `timescale 1ns / 1ps
 module tb_frame;
     localparam real T = 100.0;
@@ -14,6 +11,8 @@ module tb_frame;
     integer pattern = 0;        // 0: all zeros, 1: all ones, 2: alternating, 3: 3 of 8
     integer cyc = 0;
 
+    // around rtl/altcolsd_logic.sv (coef_gen + col_logic); BIT comes from patterns with known words, the bench
+    // does not model the modulator
     altcolsd_logic dut (.clk(clk), .pd(pd), .row(row), .bit_in(bit_in), .word(word), .ready(ready),
                         .rst_int(rst_int), .first(first), .last(last));
 
@@ -35,6 +34,7 @@ module tb_frame;
         last_word = word;
     end
 
+    // prints one line per failed expectation
     task automatic check(input logic ok, input string what);
         if (ok) passed = passed + 1;
         else begin
@@ -129,6 +129,7 @@ module tb_frame;
         @(negedge clk) pd = 1'b1;
         #1 check(word == 16'd0, "PD after READY clears WORD");
 
+        // last, "N passed, N failed"; exits through $fatal when a check failed
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "frame bench failed");
         $finish;

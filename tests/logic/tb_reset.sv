@@ -1,27 +1,28 @@
-// tb_reset: reset test of the column logic in Icarus (rtl/altcolsd_logic.sv: coef_gen + col_logic).
-// Every register starts unknown (Icarus's x). PD is raised while CLK, ROW and BIT are still unknown, then
-// the inputs are driven and PD released. Every output bit is checked for x or z at each CLK edge from PD's
-// rise through 600 cycles of running (one window included). Prints "unknown_outputs = N": the number of
-// output bits that were ever unknown after reset (the bits are counted once each).
+// tb_reset: reset test of the column logic in Icarus
 `timescale 1ns / 1ps
 module tb_reset;
     logic clk, pd, row, bit_in;
     logic [15:0] word;
     logic ready, rst_int, first, last;
-    logic [19:0] seen_unknown = '0;
+    logic [19:0] seen_unknown = '0;     // the output bits that were ever unknown after reset, each counted once
     integer n;
 
+    // rtl/altcolsd_logic.sv: coef_gen + col_logic
     altcolsd_logic dut (.clk(clk), .pd(pd), .row(row), .bit_in(bit_in), .word(word), .ready(ready),
                         .rst_int(rst_int), .first(first), .last(last));
 
     wire [19:0] outs = {word, ready, rst_int, first, last};
 
+    // every output bit is checked for x or z at each CLK edge from PD's rise through 600 cycles of running
+    // (one window included)
     task automatic look;
         for (int i = 0; i < 20; i++)
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) seen_unknown[i] = 1'b1;
     endtask
 
     initial begin
+        // every register starts unknown (Icarus's x); PD is raised while CLK, ROW and BIT are still unknown, then
+        // the inputs are driven and PD released
         #20 pd = 1'b1;              // reset with everything else still unknown
         #5 look;
         clk = 1'b0;
@@ -39,6 +40,7 @@ module tb_reset;
             #1 look;
             #49;
         end
+        // "unknown_outputs = N": the number of output bits that were ever unknown after reset
         $display("unknown_outputs = %0d", $countones(seen_unknown));
         $finish;
     end
