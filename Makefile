@@ -1,4 +1,4 @@
-# altcolsd build. `make` netlists every leaf cell from its xschem schematic and builds the logic.
+# altcolsd build
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -8,6 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean
+# `make` netlists every leaf cell from its xschem schematic and builds the logic
 all: netlist
 
 netlist: $(NETLISTS)

@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""BIT-edge and DAC-overlap counter of the whole-column benches.
-
-Input: a table written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) from the solver's own
-time points, not linearized, so that edge times keep their precision (two points may print at one time). It holds at least the columns time, v(vdda),
-v(bit), v(xdut.xmod.p1) and v(xdut.xmod.rst); with --overlap also v(xdut.xmod.p1h), p1l, p2h and p2l.
-
-Stray BIT edges. The comparator is clocked by P1: it decides after P1 rises, and the ports table gives BIT as valid
-from that rise + 8 ns to the next one. The phase generator closes the phi1 DAC switch only after that time and the
-logic samples BIT at CLK fall, so an edge in (rise, rise + 8 ns] is the comparator's decision, and any other edge is a
-flip of a held latch: it moves the DAC level within a phase, or makes the DAC and the decimator disagree. An edge is a
-crossing of VDDA/2 (the gates that read BIT switch near half their supply), in either direction, interpolated
-between the solver's points; one exactly at rise + 8 ns is still legal. While the integrator is held in reset (RST,
-the phase generator's output, above VDDA/2) the reset holds the comparator's input at zero, so a decision may come
-late (metastable, resolved by the solver's rounding); there BIT moves nothing, as the phi1 DAC stays open and the
-logic starts no window, so such an edge is counted apart (bit_edges_reset), not as stray. Prints bit_edges_stray,
-bit_edges_reset, bit_edges, p1_rises and p1_rises_running (out of reset), and one line a stray edge (its time and its distance from the last P1 rise).
-
-DAC overlap (--overlap). The time during which P1H and P1L, or P2H and P2L, are both above 0.3 V, interpolated
-between the solver's points. A DAC transmission gate whose EN sits at 0.3 V conducts no more than its off leakage at
-any corner; it first conducts a millionth of its on-conductance at about 0.58 V (ff_hot), so a gate partly on is
-counted. Prints dac_overlap_p1_ns, dac_overlap_p2_ns and dac_overlap_ns (the larger).
-
-Exits non-zero on a missing or garbled table, a missing column, a supply out of range, or a P1 that is not the
-clock-period phase it should be (a table whose P1 and BIT are swapped).
-"""
+"""BIT-edge and DAC-overlap counter of the whole-column benches."""
 
 import argparse
 import bisect
@@ -71,6 +47,11 @@ def check_p1(rises, falls, period):
             raise DecodeError(f"P1 rising at {rise * 1e6:.4f} us is high for {(after[0] - rise) * 1e9:.2f} ns, not a phase")
 
 
+# Stray BIT edges. The comparator is clocked by P1: it decides after P1 rises, and the ports table gives BIT as
+# valid from that rise + 8 ns to the next one. The phase generator closes the phi1 DAC switch only after that time
+# and the logic samples BIT at CLK fall, so an edge in (rise, rise + 8 ns] is the comparator's decision, and any
+# other edge is a flip of a held latch: it moves the DAC level within a phase, or makes the DAC and the decimator
+# disagree.
 def stray_edges(table, period):
     """(stray edges as [(time, time since the last P1 rise or None)], late edges in reset, all BIT edges, P1 rises,
     P1 rises out of reset)."""
@@ -83,12 +64,19 @@ def stray_edges(table, period):
     rises = [edge for edge, rising in p1 if rising]
     check_p1(rises, [edge for edge, rising in p1 if not rising], period)
     rst = column(table, "xdut.xmod.rst")
+    # an edge is a crossing of VDDA/2 (the gates that read BIT switch near half their supply), in either
+    # direction, interpolated between the solver's points
     edges = [edge for edge, _ in crossings(time, column(table, "bit"), half)]
     stray, in_reset = [], 0
     for edge in edges:
         last = bisect.bisect_right(rises, edge)
         since = edge - rises[last - 1] if last else None
+        # one exactly at rise + 8 ns is still legal
         if since is None or since > BIT_VALID + ROUNDING:
+            # while the integrator is held in reset (RST, the phase generator's output, above VDDA/2) the reset
+            # holds the comparator's input at zero, so a decision may come late (metastable, resolved by the
+            # solver's rounding); there BIT moves nothing, as the phi1 DAC stays open and the logic starts no
+            # window, so such an edge is counted apart (bit_edges_reset), not as stray
             if value_at(time, rst, edge) > value_at(time, vdda, edge) / 2:
                 in_reset += 1
             else:
@@ -107,6 +95,10 @@ def above(t0, t1, v0, v1, level):
     return (at, t1) if v1 > level else (t0, at)
 
 
+# DAC overlap (--overlap): the time during which P1H and P1L, or P2H and P2L, are both above 0.3 V, interpolated
+# between the solver's points. A DAC transmission gate whose EN sits at 0.3 V conducts no more than its off leakage
+# at any corner; it first conducts a millionth of its on-conductance at about 0.58 V (ff_hot), so a gate partly on
+# is counted.
 def overlap(time, first, second, level=OVERLAP_LEVEL):
     """Total time that first and second both lie above level, with both interpolated between points."""
     total = 0.0
@@ -125,6 +117,10 @@ def main(argv=None):
     parser.add_argument("--overlap", action="store_true", help="also the DAC gates' overlap (P1H/P1L, P2H/P2L)")
     args = parser.parse_args(argv)
     try:
+        # a table written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) from the solver's
+        # own time points, not linearized, so that edge times keep their precision (two points may print at one
+        # time); it holds at least the columns time, v(vdda), v(bit), v(xdut.xmod.p1) and v(xdut.xmod.rst); with
+        # --overlap also v(xdut.xmod.p1h), p1l, p2h and p2l
         table = read_table(args.table, equal_times=True)
         stray, in_reset, edges, rises, running = stray_edges(table, args.period)
         if args.overlap:
@@ -132,8 +128,12 @@ def main(argv=None):
             gates = {name: column(table, f"xdut.xmod.{name}") for name in ("p1h", "p1l", "p2h", "p2l")}
             overlaps = (overlap(time, gates["p1h"], gates["p1l"]), overlap(time, gates["p2h"], gates["p2l"]))
     except DecodeError as error:
+        # exits non-zero on a missing or garbled table, a missing column, a supply out of range, or a P1 that is
+        # not the clock-period phase it should be (a table whose P1 and BIT are swapped)
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # prints one line a stray edge (its time and its distance from the last P1 rise), then bit_edges_stray,
+    # bit_edges_reset, bit_edges, p1_rises and p1_rises_running (out of reset)
     for edge, since in stray:
         where = "before any P1 rise" if since is None else f"P1 rise + {since * 1e9:.3f} ns"
         print(f"stray BIT edge at {edge * 1e6:.6f} us ({where})")
@@ -142,6 +142,7 @@ def main(argv=None):
     print(f"bit_edges = {edges}")
     print(f"p1_rises = {rises}")
     print(f"p1_rises_running = {running}")
+    # with --overlap: dac_overlap_p1_ns, dac_overlap_p2_ns and dac_overlap_ns (the larger)
     if args.overlap:
         print(f"dac_overlap_p1_ns = {overlaps[0] * 1e9:.4f}")
         print(f"dac_overlap_p2_ns = {overlaps[1] * 1e9:.4f}")

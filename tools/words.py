@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Word decoder of the whole-column benches: reads the words that altcolsd put out and their ideal values.
-
-Input: a table written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) holding at least
-the columns time, v(vddd), v(vin), v(vmax), v(vmin), v(ready), v(xdut.first) and v(word0) .. v(word15).
-For each rising edge of READY (crossing vddd/2) it reads WORD 20 ns later (bit i is 1 above vddd/2), finds the
-window's start (the last rising edge of FIRST before READY, which should lie 511.5 clock periods earlier), and
-takes the ideal word as 65536 (VIN - VMIN) / (VMAX - VMIN) with each voltage averaged over the window's 512
-periods at the macro's pins, clipped to 0..65535.
-
-Prints, for row k = 1, 2, ...:  row<k>_word, row<k>_ideal, row<k>_err_lsb (|word - ideal|) and row<k>_dev_lsb
-(word - ideal, signed), and then word_err_lsb (the worst |word - ideal|), offset_lsb (the mean of the signed
-errors: a column's offset, its fixed pattern before trim) and, with two rows or more, diff_err_lsb (the worst
-|(word_k - word_j) - (ideal_k - ideal_j)| over the pairs of rows: what remains when the offset cancels), and
-rows_read. Exits non-zero on a missing or garbled table, a missing column, or a READY count other than
---rows.
-"""
+"""Word decoder of the whole-column benches: reads the words that altcolsd put out and their ideal values."""
 
 import argparse
 import math
@@ -99,6 +84,8 @@ def average(time, values, start, stop):
     return area / (stop - start)
 
 
+# The table is written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) and holds at least
+# the columns time, v(vddd), v(vin), v(vmax), v(vmin), v(ready), v(xdut.first) and v(word0) .. v(word15).
 def decode(table, period):
     """[(word, ideal)] for each READY pulse."""
     time = table["time"]
@@ -108,8 +95,10 @@ def decode(table, period):
         raise DecodeError(f"vddd reads {vddd[-1]:.4g} V")
     firsts = rising_edges(time, column(table, "xdut.first"), level)
     results = []
+    # for each rising edge of READY (crossing vddd/2) it reads WORD 20 ns later (bit i is 1 above vddd/2)
     for ready in rising_edges(time, column(table, "ready"), level):
         word = sum(1 << bit for bit in range(BITS) if value_at(time, column(table, f"word{bit}"), ready + READ_DELAY) > level)
+        # the window's start: the last rising edge of FIRST before READY, which should lie 511.5 clock periods earlier
         before = [edge for edge in firsts if edge < ready]
         if not before:
             raise DecodeError(f"READY at {ready:.4g} s has no FIRST before it")
@@ -119,6 +108,8 @@ def decode(table, period):
             raise DecodeError(f"READY at {ready:.4g} s comes {cycles:.2f} periods after FIRST, not {READY_AFTER_FIRST}")
         stop = start + WINDOW_CYCLES * period
         vin, vmax, vmin = (average(time, column(table, name), start, stop) for name in ("vin", "vmax", "vmin"))
+        # the ideal word: 65536 (VIN - VMIN) / (VMAX - VMIN) with each voltage averaged over the window's 512
+        # periods at the macro's pins, clipped to 0..65535
         ideal = min(max(65536 * (vin - vmin) / (vmax - vmin), 0.0), 65535.0)
         results.append((word, ideal))
     return results
@@ -140,8 +131,14 @@ def main(argv=None):
         if len(results) != args.rows:
             raise DecodeError(f"{len(results)} READY pulses, {args.rows} expected")
     except DecodeError as error:
+        # exits non-zero on a missing or garbled table, a missing column, or a READY count other than --rows
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # prints, for row k = 1, 2, ...: row<k>_word, row<k>_ideal, row<k>_err_lsb (|word - ideal|) and row<k>_dev_lsb
+    # (word - ideal, signed), and then word_err_lsb (the worst |word - ideal|), offset_lsb (the mean of the signed
+    # errors: a column's offset, its fixed pattern before trim) and, with two rows or more, diff_err_lsb (the worst
+    # |(word_k - word_j) - (ideal_k - ideal_j)| over the pairs of rows: what remains when the offset cancels), and
+    # rows_read
     for k, (word, ideal) in enumerate(results, start=1):
         print(f"row{k}_word = {word}")
         print(f"row{k}_ideal = {ideal:.1f}")
