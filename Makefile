@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean
-# `make` netlists every leaf cell from its xschem schematic and builds the logic
+# `make` netlists every leaf cell from its xschem schematic, builds the logic and draws the integrator core
 all: netlist
 
 netlist: $(NETLISTS)
@@ -71,7 +71,7 @@ r3: all
 	$(SIM) signoff/altcolsd.toml headroom --corner tt --samples 20 --out build/runs/r3 -j 1
 
 # design review T10: the whole column converts two levels in 8 fixed-seed mismatch samples at ss_cold and ff_hot
-# (each sample's offset and the error of the difference of its two words; doc/runs.md records them)
+# (each sample's offset and the error of the difference of its two words, kept in Recorded runs of the make targets)
 mismatch: all
 	$(SIM) benches/design.toml mismatch --corner ss_cold,ff_hot --samples 8 --out build/runs/mismatch -j 6
 

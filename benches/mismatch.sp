@@ -3,7 +3,7 @@
 * design review T10: each fixed-seed sample converts two levels; the decoder prints each row's signed error
 * (row<k>_dev_lsb), their mean (offset_lsb, the column's fixed pattern before trim) and the error of the
 * difference of the two words (diff_err_lsb, where the offset cancels). `make mismatch` runs 8 samples at
-* ss_cold and ff_hot; doc/runs.md records every sample
+* ss_cold and ff_hot; Recorded runs of the make targets (doc) holds every sample
 .param mc_mm_switch=1
 .include inc/column.inc
 * rows at 0.236 and 0.764 of the span (far from simple fractions, review R8); the pixel starts at the second

@@ -12,12 +12,12 @@ vrow row_src 0 pwl(0 0 2.56u 0 2.561u {vddd} 2.66u {vddd} 2.661u 0)
 rrow row_src ROW 100
 .tran 5n 53.9u
 .control
-* the control section saves only what is measured
+* the control section saves what is measured and the signals of bits.dat
 save i(vsup_a) i(vam_ibias) i(vsup_pix) VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
 run
 * analog current = I(VDDA) + I(IBIAS) (the IBIAS pin's reference current counts, finding R10); the pixel
-* follower's 10 uA comes from the pixel supply and is printed apart (i_pixel_ua), as is the logic supply's
-* bridge-free share (none: the logic runs in Icarus, so I(VDDD) here is only the bench's own loads)
+* follower's 10 uA comes from the pixel supply and is printed apart (i_pixel_ua); I(VDDD) is not printed: the
+* logic runs in Icarus, so VDDD here feeds only the bench's own loads
 meas tran i_vdda avg i(vsup_a) from=2.61u to=53.81u
 meas tran i_ibias avg i(vam_ibias) from=2.61u to=53.81u
 meas tran i_pix avg i(vsup_pix) from=2.61u to=53.81u

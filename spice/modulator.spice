@@ -8,8 +8,8 @@ xph   VDDA VSS CLK PD RST_INT BIT P1 P1D P2 P2D P1H P1L P2H P2L RST phasegen
 xint  VDDA VSS VIN VMAX VMIN P1 P1D P2 P2D P1H P1L P2H P2L RST IB_OTA IB_CMFB VCMO OUTP OUTN integrator
 * BIT is the comparator's SR-latch output, valid from phi1 rise + 8 ns to the next phi1 rise
 xcmp  VDDA VSS OUTP OUTN P1 PD BIT BITB comparator
-* ---- wire estimates: wire loads between blocks are estimates until layout exists; phase lines run the
-* core's height (about 100 um, 0.1 fF/um)
+* ---- wire estimates: the wires between blocks are estimates (only the integrator core is drawn, and its own
+* wiring comes from its extraction); phase lines run the core's height (about 100 um, 0.1 fF/um)
 cw_p1 P1 VSS 10f
 cw_p2 P2 VSS 10f
 cw_p1d P1D VSS 8f

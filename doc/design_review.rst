@@ -1,0 +1,142 @@
+altcolsd design review table
+============================
+
+The findings of the architecture's review (R1-R11), of its second review (S1-S3) and of the review of the
+first-cut column (T1-T10), each with the place where the project tests its fix and the last run that shows
+it. Where a figure comes from:
+
+- **CI** is the ``signoff run`` of ``.ci/run`` on a clean clone, named with its date below (RUN_CI).
+- **sim** is ``signoff sim CONFIG BENCH --corner C`` with the sources as committed; **make X** is a make
+  target, recorded in doc/runs.md.
+- **schematic**: the leaf cells' xschem netlists in ngspice 45 with the sky130A models.
+  **extracted**: the integrator (OTA, CMFB, switches, Cs and Ci) replaced by the capacitance-only extraction of
+  layout/integrator.tcl, which every bench holding the integrator simulates (signoff/altcolsd.toml); the bias
+  cell, phase generator and comparator stay schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - id
+     - finding (short)
+     - where it is tested
+     - result, run
+   * - R1
+     - the reset set the OTA's input CM to its output CM
+     - wake bench: the summing nodes' CM at rst_int release and at the first valid bit
+       (vcm_sum_release_v, vcm_sum_first_bit_v); the reset ties the summing nodes to vcmi (VMIN)
+     - RESULT_R1
+   * - R2
+     - CMFB reference pairs on VMAX/VMIN cannot work
+     - both DDA pairs on VCMO from the bias cell (VDDA/2); stb bench (CM loop, biased by the bias cell);
+       headroom bench (output CM error at full swing)
+     - RESULT_R2
+   * - R3
+     - the DDA pairs leave their linear range at full swing; mismatch then moves the CM
+     - pairs degenerated (triode nfet); headroom bench over 20 fixed-seed mismatch samples: gain at
+       full swing, output CM error (``make r3`` at tt; row headroom_mismatch at the slow and fast corners)
+     - RESULT_R3
+   * - R4
+     - the VIN switches don't conduct near mid-scale at 1.62 V, -40 C
+     - LVT transmission gate; ron bench (``make ron``, and at the crossings); settle tests C and D at
+       VIN = 0.9 V
+     - RESULT_R4
+   * - R5
+     - a PMOS input pair can't sit at a 0.55 V CM
+     - pfet_01v8_lvt pair; headroom bench (Vds - Vdsat of tail, pair, cascodes and sources at full swing),
+       at the corners, the crossings and the 1.595 V ripple trough
+     - RESULT_R5
+   * - R6
+     - the settling budget left out the column line
+     - settle bench drives VIN through the pixel model (follower, 1.5 pF line, x5 IBIAS load)
+     - RESULT_R6
+   * - R7
+     - kT/C miscounted, Cs too large
+     - Cs = 20 fF (one unit), Ci = 80 fF (four units, g = 1/4); noise bench (kT/Cs beside the OTA's term,
+       ``make noise``)
+     - RESULT_R7
+   * - R8
+     - the word-error budget left out the window's pattern error
+     - column and rows benches at golden-ratio levels (0.618; 0.038, 0.382, 0.962); a make target sweeping
+       64 DC levels
+     - RESULT_R8
+   * - R9
+     - PD cleared WORD, cut READY; first ROW at wake; READY by change
+     - frame rules in rtl/col_logic.sv; tests/logic/tb_frame.sv (``make test``)
+     - RESULT_R9
+   * - R10
+     - IBIAS kept drawing in power-down
+     - PD opens the IBIAS branch; pd bench (i_pd_vdda_ua, i_pd_ibias_ua)
+     - RESULT_R10
+   * - R11
+     - the timing table was not causal
+     - phasegen: P1 follows CLK high, P2 CLK low, delayed copies, non-overlap; the wake bench reads the
+       running column's phases; the phases bench
+     - RESULT_R11
+   * - S1
+     - phase margin measured only in phi2
+     - stb bench measures both networks and prints the lower margin of each loop under the locked names
+     - RESULT_S1
+   * - S2
+     - COEF, FIRST and LAST had no defined edges: a hold race the flow would pass
+     - rtl/coef_gen.sv launches them on CLK rise, rtl/col_logic.sv captures them with BIT on CLK fall; the
+       flow's constraints come with the flow
+     - RESULT_S2
+   * - S3
+     - an over-range row corrupted the next row
+     - col_logic clears the integrator in the first cycle of every window (tb_frame); overrange bench,
+       project row overrange_recovery
+     - RESULT_S3
+   * - T1
+     - the noise bench referred the whole output noise through Ci/(2 Cs)
+     - benches/inc/noise_refer.inc refers the differential summing-node noise at the end of phi2, halved,
+       with kT/Cs beside it; benches/noise_known.sp, a case with a hand-computed answer (``make
+       noise-known``); ``make noise`` at every corner
+     - RESULT_T1
+   * - T2
+     - whole-column words depended on the solver's time grid
+     - benches/inc/solver.inc (gear, reltol 5e-4, klu, xtrtol 7), included by every whole-column bench;
+       tools/bitedges.py counts BIT edges outside the decision window in every whole-column run (rows
+       bit_edges_column at every corner, bit_edges_rows, _power, _overrange at tt, bit_edges_wake at every
+       corner; at most 0); a recorded pair of runs on two time grids
+     - RESULT_T2
+   * - T3
+     - the bias followed the poly resistor and mobility; the stb and psrr benches never saw it
+     - VCMO = VDDA/2; stb, psrr and headroom benches biased by the bias cell; ``make crossings``;
+       signoff/crossings.toml keeps the three crossings that failed before the fix as a CI row
+     - RESULT_T3
+   * - T4
+     - the DAC made before it broke
+     - phasegen closes the phi1 DAC gates only after P1 delayed 9-20 ns; tools/bitedges.py prints
+       dac_overlap_ns in the running column (row dac_overlap, at most 0 ns, every corner); phases bench
+     - RESULT_T4
+   * - T5
+     - the start-up figure could not fail
+     - startup bench: a 10 us ramp and a 10 ns supply edge, the worse printed under the locked name; the
+       start-up device's current once running (su_run)
+     - RESULT_T5
+   * - T6
+     - the CMFB's loop gain was too low to hold a mismatched column's output CM
+     - stronger CM loop (MP3 4.8/1 carries about 3 of the branch's 4 uA, MR 0.42/7); row headroom_mismatch:
+       20 fixed-seed samples at ss_hot, ss_cold, ff_hot, ff_cold, headroom at full swing, CM error printed
+     - RESULT_T6
+   * - T7
+     - the review table was not where the specification puts it
+     - this file; docs/ became doc/
+     - this file holds R1-R11, S1-S3 and T1-T10
+   * - T8
+     - the DAC capacitors' bottom plates sat on the summing nodes
+     - every cap_mim_m3_1 has its top plate (c0) on INP, INN or the reference-side plates and its bottom
+       plate (metal3) on the outputs and the switched left plates (spice/integrator.spice); the extraction
+       gives each plate's parasitic
+     - RESULT_T8
+   * - T9
+     - the comparator is not the StrongARM the specification names
+     - a double-tail latched comparator; the README states the replacement and its reason; cmp bench
+       decision time at ss_cold
+     - RESULT_T9
+   * - T10
+     - matched devices drawn with m= were thought to share one mismatch draw
+     - benches/draws.sp (``make draws``): one device as m=8, as 8 fingers and as 8 instances; ``make
+       mismatch``: the whole column converts two levels in 8 fixed-seed samples at ss_cold and ff_hot
+     - RESULT_T10

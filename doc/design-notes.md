@@ -126,7 +126,7 @@ corner named) unless a note says otherwise.
    +/-0.235 V a side. Fix: VCMO = VDDA/2; MB4B 1.3/4 and MB6B 0.8/9 with a narrower MB6 (the split between
    source and cascode moves to the cascodes at 105 C while the fold sinks keep 0.075 V at -40 C); g = 1/4
    (Ci = 4 units; the architecture allows it), +/-0.175 V a side; fold sinks 32/3 in 8 fingers for a lower
-   Vdsat. Every corner and crossing now keeps 0.075 V or more (doc/runs.md).
+   Vdsat. Every corner and crossing now keeps 0.075 V or more (Recorded runs of the make targets, make crossings).
 2. DM phase margin lost when the fold sinks neared triode. Symptom: 54 deg at tt, 47 deg at ff with high res,
    -40 C, once MB6B was widened. Cause: the cascodes' and sinks' capacitance on the fold node and on node pa
    (MP4 at 12/1 had 66 fF of Cgs there). Fix: cascodes at L = 0.5 (MN2 4/0.5, MP4 6/0.5), sinks at L = 3.
@@ -179,7 +179,7 @@ corner named) unless a note says otherwise.
    supply static (gear, reltol 1e-3, xtrtol 7): one bit, 155 LSB, the row read 201 LSB; with a 2 ns maximum
    step the flips moved and the row read 359 LSB. Cause: numerical; the comparator replayed alone with the
    saved inputs holds. Fix: reltol 5e-4 in benches/inc/solver.inc, which every whole-column bench includes:
-   at ff_cold and tt the row reads the same word with a 5 ns and a 2 ns maximum step (doc/runs.md), and no
+   at ff_cold and tt the row reads the same word with a 5 ns and a 2 ns maximum step (Recorded runs of the make targets, design review T2), and no
    BIT edge falls outside the decision window; tools/bitedges.py counts such edges in every whole-column
    run (rows bit_edges_*, at most 0). 3e-4 held as well at 1.25 times the run time.
 
@@ -197,7 +197,7 @@ corner named) unless a note says otherwise.
    the end of phi2, halved, is the input-referred term (benches/inc/noise_refer.inc, the derivation beside
    its lines), with the phi2 switches' part taken out (it is inside kT/Cs); a case with a hand-computed
    answer (benches/noise_known.sp, `make noise-known`) holds it within 3% and fails on the halving left out
-   or done twice, the old rule, kT/Ci or a single-ended node. 0.52 mV at tt (schematic, see doc/runs.md).
+   or done twice, the old rule, kT/Ci or a single-ended node. 0.52 mV at tt (schematic; Recorded runs of the make targets, make noise).
 3. Capacitor corners. Symptom: the bench said the cap corners move Cs by about 10%. Cause: the kit's cap
    corners change the area's edge as well as the fF/um2: 23.5 and 16.6 fF against 19.8 fF. Fix: the
    benches read the capacitors from the instances.
