@@ -73,7 +73,7 @@ r3: all
 # design review T10: the whole column converts two levels in 8 fixed-seed mismatch samples at ss_cold and ff_hot
 # (each sample's offset and the error of the difference of its two words, kept in Recorded runs of the make targets)
 mismatch: all
-	$(SIM) benches/design.toml mismatch --corner ss_cold,ff_hot --samples 8 --out build/runs/mismatch -j 6
+	$(SIM) benches/design.toml mismatch --corner ss_cold,ff_hot --samples 8 --out build/runs/mismatch -j 5
 
 # design review T3: each block's shortest bench at the crossings of the locked corners (benches/design.toml)
 CROSSINGS := x_ss_rclow_hot,x_ss_rclow_cold,x_ff_rchigh_cold,x_ff_rchigh_cold_lv,x_ff_hot_lv,x_ss_cold_trough,x_ss_hot_trough

@@ -16,8 +16,9 @@ rrow row_src ROW 100
 .control
 save VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VIN VMAX VMIN READY xdut.first WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15 xdut.xmod.outp xdut.xmod.outn
 run
-* the integrator's differential output just before the cut, to show row 1 clipped it
-meas tran vout_cut_v find v(xdut.xmod.outp)-v(xdut.xmod.outn) at=15.40u
+* the integrator's differential output just before the cut, to show row 1 clipped it (meas finds a vector only)
+let vout = v(xdut.xmod.outp) - v(xdut.xmod.outn)
+meas tran vout_cut_v find vout at=15.40u
 set wr_singlescale
 set wr_vecnames
 * bits.dat at the solver's own points for tools/bitedges.py (stray BIT edges, DAC overlap)

@@ -35,17 +35,17 @@ it. Where a figure comes from:
      - the DDA pairs leave their linear range at full swing; mismatch then moves the CM
      - pairs degenerated (triode nfet); headroom bench over 20 fixed-seed mismatch samples: gain at
        full swing, output CM error (``make r3`` at tt; row headroom_mismatch at the slow and fast corners)
-     - RESULT_R3
+     - gain at full swing 64.8-66.3 dB, headroom 0.118-0.149 V, output CM error up to 55 mV (sigma 15.5 mV) over 20 samples at tt (make r3, schematic); the slow and fast corners: row headroom_mismatch (CI_HM)
    * - R4
      - the VIN switches don't conduct near mid-scale at 1.62 V, -40 C
      - LVT transmission gate; ron bench (``make ron``, and at the crossings); settle tests C and D at
        VIN = 0.9 V
-     - RESULT_R4
+     - R_on 16.7 kOhm worst at ss_cold, tau 0.33 ns (limit 3 ns) (make ron, schematic); 19.4 kOhm, tau 0.39 ns at the 1.595 V trough, -40 C (make crossings); settle tests C and D inside settle.t_settle_ns (CI_SETTLE)
    * - R5
      - a PMOS input pair can't sit at a 0.55 V CM
      - pfet_01v8_lvt pair; headroom bench (Vds - Vdsat of tail, pair, cascodes and sources at full swing),
        at the corners, the crossings and the 1.595 V ripple trough
-     - RESULT_R5
+     - headroom at full swing positive at every corner (CI_HM), at the seven crossings and the 1.595 V trough, worst 0.015 V at ss with low res and cap, 105 C, 1.62 V (make crossings, schematic, 20 samples each)
    * - R6
      - the settling budget left out the column line
      - settle bench drives VIN through the pixel model (follower, 1.5 pF line, x5 IBIAS load)
@@ -54,16 +54,16 @@ it. Where a figure comes from:
      - kT/C miscounted, Cs too large
      - Cs = 20 fF (one unit), Ci = 80 fF (four units, g = 1/4); noise bench (kT/Cs beside the OTA's term,
        ``make noise``)
-     - RESULT_R7
+     - kT/Cs 0.37-0.56 mV; total 0.43-0.63 mV per sample over the five corners (make noise, schematic; an estimate from .noise)
    * - R8
      - the word-error budget left out the window's pattern error
      - column and rows benches at golden-ratio levels (0.618; 0.038, 0.382, 0.962); a make target sweeping
        64 DC levels
-     - RESULT_R8
+     - column CI_COL; rows CI_ROWS (CI, extracted); the 64-level sweep is not built (pending: sweep64)
    * - R9
      - PD cleared WORD, cut READY; first ROW at wake; READY by change
      - frame rules in rtl/col_logic.sv; tests/logic/tb_frame.sv (``make test``)
-     - RESULT_R9
+     - 14 passed, 0 failed (make test)
    * - R10
      - IBIAS kept drawing in power-down
      - PD opens the IBIAS branch; pd bench (i_pd_vdda_ua, i_pd_ibias_ua)
@@ -81,45 +81,45 @@ it. Where a figure comes from:
      - COEF, FIRST and LAST had no defined edges: a hold race the flow would pass
      - rtl/coef_gen.sv launches them on CLK rise, rtl/col_logic.sv captures them with BIT on CLK fall; the
        flow's constraints come with the flow
-     - RESULT_S2
+     - RTL holds the rule; the flow is not built yet (pending: flow rows, with this rule in their reason)
    * - S3
      - an over-range row corrupted the next row
      - col_logic clears the integrator in the first cycle of every window (tb_frame); overrange bench,
        project row overrange_recovery
-     - RESULT_S3
+     - row 2 at 0.99 of the span reads 64769 against 64775: 5.9 LSB (limit 256), after row 1 drove the integrator to 1.74 V differential (sim overrange, tt, extracted); CI_OR
    * - T1
      - the noise bench referred the whole output noise through Ci/(2 Cs)
      - benches/inc/noise_refer.inc refers the differential summing-node noise at the end of phi2, halved,
        with kT/Cs beside it; benches/noise_known.sp, a case with a hand-computed answer (``make
        noise-known``); ``make noise`` at every corner
-     - RESULT_T1
+     - the known case within -0.9% to -1.6% of its hand value at five corners (make noise-known); total per sample 0.43-0.63 mV over the five corners, 0.52 mV at tt, where the old rule gave 2.2 mV (make noise, schematic)
    * - T2
      - whole-column words depended on the solver's time grid
      - benches/inc/solver.inc (gear, reltol 5e-4, klu, xtrtol 7), included by every whole-column bench;
        tools/bitedges.py counts BIT edges outside the decision window in every whole-column run (rows
        bit_edges_column at every corner, bit_edges_rows, _power, _overrange at tt, bit_edges_wake at every
        corner; at most 0); a recorded pair of runs on two time grids
-     - RESULT_T2
+     - the column row at tt reads 40439 and 40440 on 5 ns and 2 ns grids, at ff_cold 40573 and 40572 (extracted; doc/runs.md); no stray BIT edge in any run; rows bit_edges_*: CI_BE
    * - T3
      - the bias followed the poly resistor and mobility; the stb and psrr benches never saw it
      - VCMO = VDDA/2; stb, psrr and headroom benches biased by the bias cell; ``make crossings``;
        signoff/crossings.toml keeps the three crossings that failed before the fix as a CI row
-     - RESULT_T3
+     - headroom at full swing 0.015 V or more at the seven crossings over 20 samples each, 0.056 V or more apart from ss with low res and cap at 105 C and ff at 105 C on 1.62 V; phase margins 66.2 deg or more; start-up 0.43 us or less (make crossings, schematic); settle at the crossings X_SETTLE (extracted); signoff/crossings.toml CI_X
    * - T4
      - the DAC made before it broke
      - phasegen closes the phi1 DAC gates only after P1 delayed 9-20 ns; tools/bitedges.py prints
        dac_overlap_ns in the running column (row dac_overlap, at most 0 ns, every corner); phases bench
-     - RESULT_T4
+     - dac_overlap_ns 0 at every corner (CI_DAC); phases bench at the seven crossings: PH_T4 (make crossings, schematic)
    * - T5
      - the start-up figure could not fail
      - startup bench: a 10 us ramp and a 10 ns supply edge, the worse printed under the locked name; the
        start-up device's current once running (su_run)
-     - RESULT_T5
+     - startup.t_bias_us, the worse of the two ramps: CI_SU (CI, schematic); the 10 ns edge is the worse at every corner
    * - T6
      - the CMFB's loop gain was too low to hold a mismatched column's output CM
      - stronger CM loop (MP3 4.8/1 carries about 3 of the branch's 4 uA, MR 0.42/7); row headroom_mismatch:
        20 fixed-seed samples at ss_hot, ss_cold, ff_hot, ff_cold, headroom at full swing, CM error printed
-     - RESULT_T6
+     - row headroom_mismatch: CI_HM; output CM error sigma 15.5 mV at tt (make r3), where the first cut had 34 mV
    * - T7
      - the review table was not where the specification puts it
      - this file; docs/ became doc/
@@ -129,14 +129,14 @@ it. Where a figure comes from:
      - every cap_mim_m3_1 has its top plate (c0) on INP, INN or the reference-side plates and its bottom
        plate (metal3) on the outputs and the switched left plates (spice/integrator.spice); the extraction
        gives each plate's parasitic
-     - RESULT_T8
+     - summing nodes 31.9 fF (INP) and 31.0 fF (INN) of extracted capacitance, 10.8 fF of it to the opposite output beside Ci; the bottom plates sit on OUTP, OUTN and the Cs left plates (extraction of layout/integrator.tcl; doc/runs.md)
    * - T9
      - the comparator is not the StrongARM the specification names
      - a double-tail latched comparator; the README states the replacement and its reason; cmp bench
        decision time at ss_cold
-     - RESULT_T9
+     - double-tail latch: 3.0 ns at ss_cold (cmp bench, schematic), 3.43 ns worst at the crossings, no wrong decision; the README states the replacement and its reason
    * - T10
      - matched devices drawn with m= were thought to share one mismatch draw
      - benches/draws.sp (``make draws``): one device as m=8, as 8 fingers and as 8 instances; ``make
        mismatch``: the whole column converts two levels in 8 fixed-seed samples at ss_cold and ff_hot
-     - RESULT_T10
+     - the spread of m=8, 8 fingers and 8 instances: 0.63%, 0.57%, 0.55% over 40 samples (make draws): the supposed sqrt(m) is not there. Whole column under mismatch: MM_RESULT

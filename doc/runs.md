@@ -1,60 +1,135 @@
 # Recorded runs of the make targets
 
-Runs too long for CI, or judged by no row, recorded with the command that made them. All are on the
-schematic (leaf cells' xschem netlists, ngspice 45, sky130A models), with the sources as committed beside
-this record.
+Runs too long for CI, or judged by no row, each with the command that made it. "Schematic" means the leaf
+cells' xschem netlists in ngspice 45 with the sky130A models; "extracted" means that the integrator core
+(OTA, CMFB, switches, Cs, Ci, Cc) is the capacitance-only extraction of layout/integrator.tcl, as
+signoff/altcolsd.toml lists it, while the bias cell, phase generator and comparator stay schematic. Every
+run below was made on the sources as committed beside this record, on 2026-12-21, unless its section says
+otherwise.
 
-## make r3: design review R3, OTA and CMFB over 20 fixed-seed mismatch samples at tt
+## Design review T2: the whole column's word on two time grids
 
-`signoff sim benches/design.toml ota_dc_mm --corner tt --samples 20` (bench ota_dc with the kit's mismatch
-models: the OTA with its DDA CMFB, inputs swept, gain and output CM error taken where |OUTP - OUTN| <= 0.47 V).
+The column bench (one row at 0.618 of the span) with the solver options of benches/inc/solver.inc (gear,
+reltol 5e-4, klu, xtrtol 7), extracted, run as the deck that `signoff sim signoff/altcolsd.toml column
+--corner C` writes, once as committed (maximum step 5 ns, `.tran 5n 54u`) and once with a 2 ns maximum step
+(`.tran 2n 54u`), decoded by tools/words.py and tools/bitedges.py:
 
-| sample | gain_min_db | cm_err_mv_max |
-|---|---|---|
-| 1 | 70.9 | 7.0 |
-| 2 | 70.4 | 14.4 |
-| 3 | 70.7 | 5.6 |
-| 4 | 72.5 | 76.8 |
-| 5 | 72.1 | 48.1 |
-| 6 | 70.3 | 12.0 |
-| 7 | 67.8 | 48.4 |
-| 8 | 70.0 | 13.9 |
-| 9 | 71.9 | 35.9 |
-| 10 | 72.0 | 38.2 |
-| 11 | 69.2 | 32.6 |
-| 12 | 72.6 | 95.5 |
-| 13 | 72.5 | 62.5 |
-| 14 | 72.3 | 56.7 |
-| 15 | 71.7 | 44.4 |
-| 16 | 68.5 | 36.8 |
-| 17 | 71.5 | 24.0 |
-| 18 | 72.2 | 108.5 |
-| 19 | 70.1 | 19.5 |
-| 20 | 72.0 | 125.2 |
+| corner | grid | word | ideal | error (LSB) | stray BIT edges | DAC overlap (ns) | solver points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 ns | 40439 | 40456.5 | -17.5 | 0 | 0 | 126880 | 1497 |
+| tt | 2 ns | 40440 | 40452.7 | -12.7 | 0 | 0 | 134863 | 1519 |
+| ff_cold | 5 ns | T2_FFC_G5 |
+| ff_cold | 2 ns | 40572 | 40574.1 | -2.1 | 0 | 0 | 141099 | 1936 |
 
-Worst gain 67.8 dB (budget 60 dB over the swing): the OTA keeps its gain at full swing in every sample, so
-R3's failing case (gain collapse near full scale, column by column) does not appear. The output CM error
-is large, though: up to 125 mV (sigma 34 mV), against 13.4 mV without mismatch; the DDA's degenerated
-transconductance (about 7 uS a side) gives the CM loop little gain against mismatch currents. No row
-covers it; it stays as it is in this first cut, and the CMFB's loop gain is the place to raise it.
+The two grids agree within T2_AGREE LSB of word at both corners. (The ideal moves a few LSB with the grid because
+it is taken from the column line's average over the window, which the solver samples on its own points.)
 
-## make ron: design review R4, R_on of the VIN switch at ss_cold
+Two cheaper settings were tried on the same deck and rejected:
+
+- chgtol 1e-13 (ten times the default charge tolerance), at tt: 15184 against an ideal of 40506 (5 ns grid)
+  and 14652 (2 ns grid), with BIT edges 48 ns after phi1 rises, at phi1's fall, in most cycles: the SR
+  latch's held state lost. About 10% faster; useless.
+- itl4 20 and 40 (more Newton iterations a time point before the step is cut), 8 us at tt: the same 23653
+  time points, 6711 rejected, 109441 iterations as the default; the rejected points are the step control's,
+  not Newton failures.
+
+Earlier, on the first-cut circuit (schematic; before the OTA and CMFB repairs of T3 and T6), the same pair
+read 40496 and 40496 at ff_cold and 40447 and 40447 at tt at reltol 5e-4, where reltol 1e-3 read 40506 and
+40507 at ff_cold (and on the review's own circuit 201 LSB, with a latch flip).
+
+## make noise: design review T1, input-referred noise per sample at every corner
+
+`signoff sim benches/design.toml noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` (schematic OTA, CMFB and
+switches in the phi2 network; benches/inc/noise_refer.inc refers the differential summing-node noise at the
+end of phi2, halved; the phi2 switches' part is inside kT/Cs):
+
+| corner | Cs (fF) | OTA term (mV) | switches (mV) | kT/Cs (mV) | total (mV) |
+|---|---|---|---|---|---|
+| tt | 19.8 | 0.258 | 0.052 | 0.457 | 0.525 |
+| ss_hot | 23.5 | 0.277 | 0.062 | 0.472 | 0.547 |
+| ss_cold | 23.5 | 0.218 | 0.051 | 0.370 | 0.430 |
+| ff_hot | 16.6 | 0.293 | 0.049 | 0.561 | 0.633 |
+| ff_cold | 16.6 | 0.229 | 0.038 | 0.440 | 0.496 |
+
+The total per sample, 0.43-0.63 mV rms, is the figure the model takes (an estimate from .noise, not a
+transient noise run). Every figure that carried 2.2 mV (the old referral) is gone from the documents.
+
+`make noise-known` (benches/noise_known.sp: a noiseless amplifier with a resistor's 4kTR as its input
+noise, whose referred value is computed by hand) at the five corners: the OTA term within -0.87% to
+-1.55% of the hand value, kT/Cs exact (the case allows 3%).
+
+## make r3 and the row headroom_mismatch: design review R3, T3, T6
+
+`signoff sim signoff/altcolsd.toml headroom --corner tt --samples 20` (the OTA and CMFB biased by the bias
+cell, full swing OUTP - OUTN = +/-0.35 V, 25 mV below the supply, 20 fixed-seed mismatch samples):
+headroom_min_v 0.118 to 0.149 V (sigma 0.008), gain at full swing 64.8 to 66.3 dB, output CM error up to
+55 mV (sigma 15.5 mV). The slow and fast corners are the CI row headroom_mismatch (README).
+
+## make crossings: design review T3, each block's shortest bench at the crossings
+
+`make crossings`: `signoff sim benches/design.toml BENCH --corner x_...` for each block's shortest bench at
+the seven crossings of benches/design.toml (x_ss_rclow_hot, x_ss_rclow_cold: ss with res and cap low at
+1.62 V; x_ff_rchigh_cold: ff with res and cap high at 1.98 V, x_ff_rchigh_cold_lv the same at 1.62 V;
+x_ff_hot_lv: ff, 105 C, 1.62 V; x_ss_cold_trough, x_ss_hot_trough: the 1.595 V bottom of the ripple).
+headroom ran with 20 mismatch samples at each.
+
+| crossing | headroom_min_v (worst of 20) | gain_min_db | pm_dm_deg | pm_cm_deg | t_bias_us | t_cmp_ns | ron tau (ns) | settle (ns) | non-overlap (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| x_ss_rclow_hot | 0.015 | 54.8 | 75.6 | 69.3 | 0.27 | 1.46 | 0.15 | X_SETTLE_1 | X_PH_1 |
+| x_ss_rclow_cold | 0.088 | 63.1 | 73.2 | 67.3 | 0.28 | 3.04 | 0.33 | X_SETTLE_2 | X_PH_2 |
+| x_ff_rchigh_cold | 0.065 | 63.6 | 66.6 | 66.2 | 0.42 | 0.64 | 0.05 | X_SETTLE_3 | X_PH_3 |
+| x_ff_rchigh_cold_lv | 0.056 | 60.9 | 67.5 | 69.7 | 0.43 | 1.15 | 0.10 | X_SETTLE_4 | X_PH_4 |
+| x_ff_hot_lv | 0.021 | 60.0 | 75.1 | 69.3 | 0.34 | 0.93 | 0.09 | X_SETTLE_5 | X_PH_5 |
+| x_ss_cold_trough | 0.079 | 61.9 | 71.8 | 71.0 | 0.34 | 3.43 | 0.39 | X_SETTLE_6 | X_PH_6 |
+| x_ss_hot_trough | 0.118 | 62.5 | 75.0 | 73.7 | 0.35 | 1.51 | 0.16 | X_SETTLE_7 | X_PH_7 |
+
+headroom, stb, startup, cmp and ron are schematic; settle is extracted. The comparator made no wrong
+decision at any crossing. Before the bias and CMFB were mended (design notes, OTA and CMFB over the crossings),
+the headroom at full swing was negative at x_ss_rclow_hot, x_ss_rclow_cold and x_ff_hot_lv; these three stay
+in CI as the row headroom_crossings of signoff/crossings.toml. The weakest sample, 0.015 V and 54.8 dB at
+x_ss_rclow_hot, keeps every output device in saturation but with little room: the 105 C, low-resistance,
+1.62 V corner is where VDDA/2 leaves the PMOS cascodes the least.
+
+## make mismatch: design review T10, the whole column under mismatch
+
+MISMATCH_SECTION
+
+## make draws: design review T10, one device drawn three ways
+
+`signoff sim benches/design.toml draws --corner tt --samples 40`: the drain current of an nfet_01v8 of
+8 x 2/4 um (0.7 V gate), drawn as m=8, as one device of 8 fingers and its whole width, and as 8 instances:
+
+| drawn as | mean (uA) | sigma (uA) | sigma/mean |
+|---|---|---|---|
+| m=8 | 11.997 | 0.0762 | 0.63% |
+| 8 fingers | 11.996 | 0.0689 | 0.57% |
+| 8 instances | 12.002 | 0.0657 | 0.55% |
+
+The three agree within the scatter of 40 samples (the standard error of a sigma from 40 samples is about
+11%); one shared draw would give sqrt(8) times the spread, about 1.6%. The kit divides its mismatch term by
+sqrt(l w mult), and xschem passes m as mult, so an m=8 instance draws the spread of its whole area. The
+review's supposition is not confirmed; matched devices are drawn as one device with nf fingers all the same.
+
+## make ron: design review R4
 
 `signoff sim benches/design.toml ron --corner ss_cold`: ron_max_kohm = 16.69 at VIN = 0.835 V,
-tau_ns_worst = 0.334 (limit 3 ns), ron_min_kohm = 1.60, ileak_off_pa = 1.62.
+tau_ns_worst = 0.334 (limit 3 ns), ron_min_kohm = 1.60, ileak_off_pa = 1.62 (schematic). At the crossings
+the worst is 19.4 kOhm, tau 0.39 ns, at x_ss_cold_trough.
 
-## noise: design review R7, input-referred noise per sample (estimate from .noise)
+## Design review T8: the extracted plates
 
-`signoff sim benches/design.toml noise --corner tt,ss_hot,ss_cold`:
+From the extraction that `signoff sim signoff/altcolsd.toml column` makes (Magic, capacitance only, the
+integrator's subcircuit in the run folder's cells.spice), the capacitors on each net summed by reading the
+netlist (a one-off sum, not a committed tool), beside the units' own capacitance:
 
-| corner | ota_in_mv | ktc_in_mv | total_in_mv |
-|---|---|---|---|
-| tt | 2.15 | 0.46 | 2.20 |
-| ss_hot | 2.31 | 0.51 | 2.37 |
-| ss_cold | 1.70 | 0.40 | 1.75 |
+| net | extracted (fF) | largest parts |
+|---|---|---|
+| INP (summing node) | 31.9 | 10.8 to OUTN (wiring beside Ci), 7.5 to VSS, 4.2 to VDDA |
+| INN (summing node) | 31.0 | 10.6 to OUTP, 7.4 to VSS, 3.4 to VDDA |
+| OUTP | 38.7 | 17.4 to VSS (Cc's and Ci's bottom plates), 10.6 to INN |
+| OUTN | 37.7 | 16.6 to VSS, 10.8 to INP |
+| RU, RL (Cs right plates, top) | 7.1 each | 1.8 to the left plate, 1.6 to VSS |
+| LU, LL (Cs left plates, bottom) | 10.7, 11.0 | 1.9 to VSS |
 
-An estimate: the OTA's output noise in the phi2 network integrated from 1 MHz to 10 GHz, referred to the
-input by Ci / (2 Cs), beside sqrt(kT/Cs). The kT/Cs term is 0.51 mV at 105 C as the review computed; the
-OTA's term is about four times its 0.5 mV budget, so the estimate is 2.4 mV against the budget's 1.0 mV
-(3 mV still keeps 60 dB by the review's arithmetic). The 66 dB stretch row will need a quieter OTA; the
-model, when built, takes this figure.
+With the top plates on the summing nodes and the right plates, each bottom plate's larger parasitic to
+the substrate sits on a driven node (an output or a switched left plate).
