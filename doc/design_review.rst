@@ -104,12 +104,12 @@ it. Where a figure comes from:
      - the bias followed the poly resistor and mobility; the stb and psrr benches never saw it
      - VCMO = VDDA/2; stb, psrr and headroom benches biased by the bias cell; ``make crossings``;
        signoff/crossings.toml keeps the three crossings that failed before the fix as a CI row
-     - headroom at full swing 0.015 V or more at the seven crossings over 20 samples each, 0.056 V or more apart from ss with low res and cap at 105 C and ff at 105 C on 1.62 V; phase margins 66.2 deg or more; start-up 0.43 us or less (make crossings, schematic); settle at the crossings X_SETTLE (extracted); signoff/crossings.toml CI_X
+     - headroom at full swing 0.015 V or more at the seven crossings over 20 samples each, 0.056 V or more apart from ss with low res and cap at 105 C and ff at 105 C on 1.62 V; phase margins 66.2 deg or more; start-up 0.43 us or less (make crossings, schematic); settle at the crossings 36.4-41.3 ns, worst 41.3 ns at ff with res and cap high, -40 C, 1.62 V (limit 45) (extracted); signoff/crossings.toml CI_X
    * - T4
      - the DAC made before it broke
      - phasegen closes the phi1 DAC gates only after P1 delayed 9-20 ns; tools/bitedges.py prints
        dac_overlap_ns in the running column (row dac_overlap, at most 0 ns, every corner); phases bench
-     - dac_overlap_ns 0 at every corner (CI_DAC); phases bench at the seven crossings: PH_T4 (make crossings, schematic)
+     - dac_overlap_ns 0 at every corner (CI_DAC); phases bench at the seven crossings: the phi1 DAC gates close 9.3-21.5 ns after P1 rises, never switch twice in a phase or in reset, no overlap; non-overlap 1.14 ns or more (make crossings, schematic)
    * - T5
      - the start-up figure could not fail
      - startup bench: a 10 us ramp and a 10 ns supply edge, the worse printed under the locked name; the

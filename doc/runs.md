@@ -75,16 +75,18 @@ headroom ran with 20 mismatch samples at each.
 
 | crossing | headroom_min_v (worst of 20) | gain_min_db | pm_dm_deg | pm_cm_deg | t_bias_us | t_cmp_ns | ron tau (ns) | settle (ns) | non-overlap (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| x_ss_rclow_hot | 0.015 | 54.8 | 75.6 | 69.3 | 0.27 | 1.46 | 0.15 | X_SETTLE_1 | X_PH_1 |
-| x_ss_rclow_cold | 0.088 | 63.1 | 73.2 | 67.3 | 0.28 | 3.04 | 0.33 | X_SETTLE_2 | X_PH_2 |
-| x_ff_rchigh_cold | 0.065 | 63.6 | 66.6 | 66.2 | 0.42 | 0.64 | 0.05 | X_SETTLE_3 | X_PH_3 |
-| x_ff_rchigh_cold_lv | 0.056 | 60.9 | 67.5 | 69.7 | 0.43 | 1.15 | 0.10 | X_SETTLE_4 | X_PH_4 |
-| x_ff_hot_lv | 0.021 | 60.0 | 75.1 | 69.3 | 0.34 | 0.93 | 0.09 | X_SETTLE_5 | X_PH_5 |
-| x_ss_cold_trough | 0.079 | 61.9 | 71.8 | 71.0 | 0.34 | 3.43 | 0.39 | X_SETTLE_6 | X_PH_6 |
-| x_ss_hot_trough | 0.118 | 62.5 | 75.0 | 73.7 | 0.35 | 1.51 | 0.16 | X_SETTLE_7 | X_PH_7 |
+| x_ss_rclow_hot | 0.015 | 54.8 | 75.6 | 69.3 | 0.27 | 1.46 | 0.15 | 36.4 | 2.44 |
+| x_ss_rclow_cold | 0.088 | 63.1 | 73.2 | 67.3 | 0.28 | 3.04 | 0.33 | 37.7 | 2.53 |
+| x_ff_rchigh_cold | 0.065 | 63.6 | 66.6 | 66.2 | 0.42 | 0.64 | 0.05 | 36.5 | 1.14 |
+| x_ff_rchigh_cold_lv | 0.056 | 60.9 | 67.5 | 69.7 | 0.43 | 1.15 | 0.10 | 41.3 | 1.97 |
+| x_ff_hot_lv | 0.021 | 60.0 | 75.1 | 69.3 | 0.34 | 0.93 | 0.09 | 37.3 | 1.92 |
+| x_ss_cold_trough | 0.079 | 61.9 | 71.8 | 71.0 | 0.34 | 3.43 | 0.39 | 40.1 | 2.67 |
+| x_ss_hot_trough | 0.118 | 62.5 | 75.0 | 73.7 | 0.35 | 1.51 | 0.16 | 40.3 | 2.53 |
 
-headroom, stb, startup, cmp and ron are schematic; settle is extracted. The comparator made no wrong
-decision at any crossing. Before the bias and CMFB were mended (design notes, OTA and CMFB over the crossings),
+headroom, stb, startup, cmp, ron and phases are schematic; settle is extracted: 36.4 to 41.3 ns against 45 ns,
+the worst with ff transistors, high res and cap, -40 C and 1.62 V, where the OTA's current is lowest. The
+comparator made no wrong decision at any crossing. The phases bench: the phi1 DAC gates close 9.3 to 21.5 ns
+after P1 rises (BIT is valid at 8 ns), never switch twice in a phase or in reset, never overlap. Before the bias and CMFB were mended (design notes, OTA and CMFB over the crossings),
 the headroom at full swing was negative at x_ss_rclow_hot, x_ss_rclow_cold and x_ff_hot_lv; these three stay
 in CI as the row headroom_crossings of signoff/crossings.toml. The weakest sample, 0.015 V and 54.8 dB at
 x_ss_rclow_hot, keeps every output device in saturation but with little room: the 105 C, low-resistance,
