@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from bench runs (schematic, ngspice):
+"""The datasheet's plots, from bench runs (ngspice; the integrator core extracted, the other blocks schematic):
 
   plots.py waves WAVES.DAT OUT.png   integrator outputs, phases and BIT over a few cycles (bench waves)
   plots.py rows ROWS.DAT OUT.png     each row's word against its ideal (bench rows, decoded by words.py)
@@ -41,7 +41,7 @@ def waves(table_path, out):
     axes[2].plot(t, col("bit"), label="BIT", lw=0.9, color="k")
     axes[2].set_ylabel("BIT (V)")
     axes[2].set_xlabel("time (us)")
-    fig.suptitle("altcolsd column at tt, VIN at 0.618 of the span (schematic, bench waves)", fontsize=9)
+    fig.suptitle("altcolsd column at tt, VIN at 0.618 of the span (extracted integrator core, bench waves)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -57,7 +57,7 @@ def rows(table_path, out):
         ax.annotate(f"{w - i:+.0f} LSB", (i, w), textcoords="offset points", xytext=(6, -12), fontsize=8)
     ax.set_xlabel("ideal word (VIN averaged over the window)")
     ax.set_ylabel("WORD")
-    ax.set_title("three rows through the pixel at tt (schematic, bench rows)", fontsize=9)
+    ax.set_title("three rows through the pixel at tt (extracted integrator core, bench rows)", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
