@@ -6,9 +6,13 @@ folded-cascode OTA and differential-difference-amplifier common-mode feedback, c
 at OSR 256 by a triangular (sinc^2) window into one 16-bit word a pixel row (512 cycles, 19.5 k rows/s). It
 has a power-down pin with a defined wake-up, and runs from 1.62 to 1.98 V over -40 to 105 C.
 
-This is the first cut: every block on transistors (xschem leaf cells, SPICE above them), the column logic in
-SystemVerilog running in the transistor benches through ngspice's d_cosim with Icarus, and a bench for every
-transistor row of the specification. Nothing is drawn yet; every figure below is from the schematic.
+This is the second cut. Every block is on transistors (xschem leaf cells, SPICE above them) and the column
+logic in SystemVerilog runs in the transistor benches through ngspice's d_cosim with Icarus. The integrator
+core (OTA, CMFB, transmission gates, Cs, Ci and Cc as cap_mim_m3_1 units, reset switches) is drawn in
+layout/integrator.tcl, 20.00 um wide, and every bench that holds the integrator simulates its extraction.
+Not built yet, and listed in signoff/pending: the real-number model of the modulator (and with it the SNDR
+rows and the model-against-transistors row), the decimator's self-checking bench and OpenROAD flow, and the
+datasheet.
 
 ## Block diagram
 
@@ -18,62 +22,107 @@ transistor row of the specification. Nothing is drawn yet; every figure below is
   |    +---------------------------+   +-----------+   +-------------+
   |    | vcmi = VMIN               |   | comparator|   | col_logic   |-- WORD[15:0]
   v    v                           |   | double-   |   | accumulator |-- READY
-VIN ->[ integrator: 2 Cs, 2 Ci MIM |-->| tail latch|-->| wake counter|-- BIT
-      | tgates, 1-bit DAC          |vop| + SR latch|BIT| rst_int     |
-      | ota (folded cascode)       |von| clk = phi1|   +-------------+
-      | cmfb (DDA, pairs on vcmo)  |   +-----------+     ^   ^    ^
-      +----------------------------+        ^            |   |    |
-          ^ phases, rst_int   ^ biases, vcmo|   COEF[8:0], FIRST, LAST (shared coef_gen)
- CLK ->[ phasegen: phi1 phi2 phi1d phi2d, DAC gating ]   ROW, PD, CLK -> coef_gen
+VIN ->[ integrator: Cs 1 unit,     |-->| tail latch|-->| wake counter|-- BIT
+      | Ci 4 units, Cc 2 units a   |vop| + SR latch|BIT| rst_int     |
+      | side; tgates, 1-bit DAC    |von| clk = phi1|   +-------------+
+      | ota (folded cascode)       |   +-----------+     ^   ^    ^
+      | cmfb (DDA, pairs on vcmo)  |        ^            |   |    |
+      +----------------------------+        |   COEF[8:0], FIRST, LAST (shared coef_gen)
+          ^ phases, rst_int   ^ biases, vcmo = VDDA/2
+ CLK ->[ phasegen: phi1 phi2 phi1d phi2d, DAC gating after BIT is valid ]   ROW, PD, CLK -> coef_gen
  PD  ->[ bias: beta multiplier, start-up, PD, vcmo, mirrors ]
  IBIAS->[ column-load mirror x5, PD opens it ] -> sinks 10 uA from VIN (pixel follower load)
 ```
 
 | block | file | what it is |
 |---|---|---|
-| bias | cells/bias.sch | beta multiplier (res_high_po), start-up, power-down of every branch, vcmo stack, 2 uA outputs, x5 IBIAS column-load mirror |
-| ota | cells/ota.sch | fully differential folded cascode, pfet_01v8_lvt input pair, 21.7 uA at tt |
-| cmfb | cells/cmfb.sch | differential-difference amplifier: pair 1 OUTP vs vcmo, pair 2 OUTN vs vcmo, degenerated, into the OTA's CM control |
+| bias | cells/bias.sch | beta multiplier (res_high_po), start-up, power-down of every branch, VCMO = VDDA/2 from two LVT PMOS diodes, 2 uA outputs, x5 IBIAS column-load mirror |
+| ota | cells/ota.sch | fully differential folded cascode, pfet_01v8_lvt input pair, LVT PMOS cascodes |
+| cmfb | cells/cmfb.sch | differential-difference amplifier: pair 1 OUTP vs VCMO, pair 2 OUTN vs VCMO, degenerated, into the OTA's CM control |
 | tgate | cells/tgate.sch | LVT transmission gate with its local inverter |
-| comparator | cells/comparator.sch | double-tail latched comparator (StrongARM family) clocked by phi1, NAND SR latch |
-| phasegen | cells/phasegen.sch | non-overlapping phi1/phi2 with delayed copies, DAC gating by BIT, rst_int buffer |
-| integrator | spice/integrator.spice | single-input differencer and integrator (Cs 20 fF, Ci 60 fF as cap_mim_m3_1 units), reset to vcmi |
+| comparator | cells/comparator.sch | double-tail latched comparator clocked by phi1, NAND SR latch (see below) |
+| phasegen | cells/phasegen.sch | non-overlapping phi1/phi2 with delayed copies; the DAC gates close only after BIT is valid and open first |
+| integrator | spice/integrator.spice, layout/integrator.tcl | single-input differencer and integrator, g = Cs/Ci = 1/4, reset to vcmi; the drawn core |
 | modulator | spice/modulator.spice | bias + phasegen + integrator + comparator |
 | altcolsd | spice/altcolsd.spice | modulator + the logic through d_cosim (bridges at the logic supply, 0.3 ns edges) |
 | col_logic, coef_gen | rtl/*.sv | accumulator, saturation, WORD/READY, wake and per-window reset; shared triangular coefficients |
 
+**The comparator is not the StrongARM the specification names** (design review T9). The column uses a
+double-tail latched comparator, a StrongARM-family latch whose input stage and latch have tails of their
+own. A StrongARM with an NMOS input pair took 17 to 20 ns to decide +/-1 mV at a 0.6 V input CM at ss_cold
+against 8 ns allowed, because the whole latch current passes a pair in weak inversion; wider pairs and
+minimum latch devices reached only 8.4 and 11.8 ns. The double-tail latch decides +/-1 mV in 3.04 ns with ss
+transistors at -40 C and 1.62 V, and in at most 3.43 ns at the crossings of the corners, at the 1.595 V
+bottom of the ripple (cmp bench, make crossings, schematic), with no wrong decision.
+
 ## Results
 
-Every figure is from the schematic (leaf cells' xschem netlists in ngspice 45 with the sky130A models and
-estimated wire loads; nothing is extracted yet). The rows' figures were made by the CI run of 2026-12-20:
-`.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/altcolsd.toml` ended SIGNOFF OPEN
-with 12 of 19 rows passed and the other 7 on the pending list (the parts not built yet); the circuits and
-benches are those of this commit. The range in brackets is over the corners the row names.
+Made by the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 86c3422 with an empty HOME, exit 0
+(later commits change only documents, comments, a row's reason text and signoff/pending). Its `signoff run
+signoff/altcolsd.toml` ended SIGNOFF OPEN: of its 26 rows 20 met and the other 6 stand on the pending list
+(the parts not built yet); signoff/integrator.toml and signoff/crossings.toml ended SIGNOFF PASS. Where a figure comes from: **extracted** means that the
+integrator core (OTA, CMFB, switches, capacitors) is the extraction of the drawn core (capacitance only) while
+the bias cell, phase generator and comparator are schematic; signoff's own report calls such a run "schematic",
+since those three cells have no layout. **schematic** means the benches that hold no integrator (the OTA and
+CMFB alone, the bias cell). The range in brackets is over the corners or samples the row names.
 
-| row (specification) | limit | figure | worst, CI run | corners |
-|---|---|---|---|---|
-| settle | <= 45 ns | settle.t_settle_ns | 33.0 ns at ff_hot (21.4-33.0) | all five |
-| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 62.6 deg at ff_cold (62.6-65.2) | all five |
-| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 67.8 deg at ff_cold (67.8-80.1) | all five |
-| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.1 dB, sample 15 (54.1-102.7) | tt |
-| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five |
-| i_active | <= 120 uA | power.i_active_ua | 42.8 uA (I(VDDA) 40.8 + I(IBIAS) 2.0; the pixel's 10.1 apart) | tt |
-| i_pd | <= 2 uA | pd.i_pd_ua | 0.047 uA (VDDA 0.042 + IBIAS 0.005) | ff_hot |
-| conversion | <= 256 LSB | column.word_err_lsb | 201 LSB at ff_cold (16.1-201; tt 16.4) | all five |
-| conversion_rows | <= 256 LSB | rows.word_err_lsb | 37.8 LSB (0.038, 0.382, 0.962 of the span: 2574 vs 2611.2, 25041 vs 25079, 62933 vs 62941) | tt |
-| startup | <= 2 us | startup.t_bias_us | 0 us: within 1% before the 10 us ramp ends | all five |
-| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | (logic, Icarus) |
-| overrange_recovery (project row) | <= 256 LSB | overrange.row2_err_lsb | 2.7 LSB (row 1, 100 mV above VMAX, reads 65534) | tt |
-| sndr; stretch: sndr_stretch, ripple_loss | >= 60 dB | model.* | not built: the model is stage 3 (pending) | |
-| agree | <= 2 counts | agree.count_err | not built: needs the model (pending) | |
-| core_width; stretch: core_area | <= 20 um | integrator.* | not built: the core is not drawn yet (pending) | |
-| dec_bench | 0 words | dec_tb.failures | not built: needs the model (pending) | |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow is stage 3 (pending) | |
+| row | limit | figure | worst, CI run | where | from |
+|---|---|---|---|---|---|
+| settle | <= 45 ns | settle.t_settle_ns | 40.3 ns at ss_hot (24.8-40.3) | all five | extracted |
+| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 69.1 deg at ff_cold (69.1-75.0) | all five | schematic |
+| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 62.2 deg at ff_cold (62.2-74.0) | all five | schematic |
+| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.7 dB, sample 16 (54.7-93.6) | tt | schematic |
+| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five | extracted |
+| i_active | <= 120 uA | power.i_active_ua | 44.4 uA (I(VDDA) 42.4 + I(IBIAS) 2.0; the pixel's 10.1 apart) | tt | extracted |
+| i_pd | <= 2 uA | pd.i_pd_ua | 0.041 uA (VDDA 0.036 + IBIAS 0.005) | ff_hot | extracted |
+| conversion | <= 256 LSB | column.word_err_lsb | 54.4 LSB at tt (3.3-54.4) | all five | extracted |
+| conversion_rows | <= 256 LSB | rows.word_err_lsb | 110.2 LSB (0.038, 0.382, 0.962 of the span: 2512 vs 2622.2, 25001 vs 25084.4, 62933 vs 62944.6) | tt | extracted |
+| startup | <= 2 us | startup.t_bias_us (worse of a 10 us ramp and a 10 ns edge) | 0.389 us at ff_hot (0.344-0.389) | all five | schematic |
+| core_width | <= 20 um | integrator.width_um | 20.00 um (signoff/integrator.toml) | layout | drawn |
+| core_area (stretch) | printed | integrator.area_um2 | 2727.1 um2 | layout | drawn |
+| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | logic, Icarus | RTL |
+| overrange_recovery (project row) | <= 256 LSB | overrange.word_err_lsb | 5.9 LSB (row 1 100 mV above VMAX drove the integrator to 1.74 V differential) | tt | extracted |
+| headroom_mismatch (project row) | >= 0 V, 20 samples | headroom.headroom_min_v | 0.080 V at ss_cold (CM error up to 97 mV) | ss_hot, ss_cold, ff_hot, ff_cold | schematic |
+| dac_overlap (project row) | <= 0 ns | column.dac_overlap_ns | 0 ns | all five | extracted |
+| bit_edges_column, _wake (project rows) | <= 0 | stray BIT edges | 0 | all five | extracted |
+| bit_edges_rows, _power, _overrange (project rows) | <= 0 | stray BIT edges | 0 | tt | extracted |
+| headroom_crossings (signoff/crossings.toml) | >= 0 V | headroom.headroom_min_v | 0.078 V at ff, 105 C, 1.62 V | three crossings | schematic |
+| settle (signoff/integrator.toml) | <= 45 ns | settle.t_settle_ns | 40.3 ns at ss_hot | all five | extracted |
+| sndr; stretch sndr_stretch, ripple_loss | >= 60 dB | model.* | not built: the model comes next (pending) | | |
+| agree | <= 2 counts | agree.count_err | not built: needs the model (pending) | | |
+| dec_bench | 0 words | dec_tb.failures | not built: needs the model (pending) | | |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow comes next (pending) | | |
 
-Other figures (design benches, `benches/design.toml`, schematic): R_on of the VIN switch 16.7 kOhm worst at
-ss_cold (tau 0.33 ns); comparator decision 3.0 ns at ss_cold; phase non-overlap 1.10-2.45 ns in the running column (CI, wake); OTA gain at
-+/-0.47 V at least 67.8 dB over 20 mismatch samples; input-referred noise per sample about 2.2 mV at tt
-(an estimate from .noise, over its 1.0 mV budget). doc/runs.md records them (sim runs, signoff sim).
+Planted faults, each caught in the CI run: tests/faults/ota_pair_bulk_on_tail.patch (the OTA's input pair's
+bulk on its tail; pm_cmfb fails) and tests/faults/fold_sink_via.patch (a missing via on four fold-sink
+drains; LVS fails in signoff/integrator.toml).
+
+Other figures (make targets, kept in Recorded runs of the make targets): input-referred noise per sample
+0.43-0.63 mV rms over the five corners, 0.52 mV at tt (an estimate from .noise, schematic); the whole
+column under mismatch, 8 samples at ss_cold and ff_hot: offset sigma 143-155 LSB (about 1.6 mV at the
+input, before trim), the error of the difference of two words 59-77 LSB; R_on of the VIN switch 16.7 kOhm
+worst at ss_cold (tau 0.33 ns); the crossings of the corners: headroom 0.015 V or more, phase margins 66 deg
+or more, settle 41.3 ns or less, comparator 3.43 ns or less.
+
+## The drawn core
+
+![the integrator core, drawn by layout/integrator.tcl](doc/integrator_layout.png)
+
+The integrator core as layout/integrator.tcl draws it with Magic's own sky130 device generators (`make
+layout` writes build/layout/integrator.gds; `make png` draws the picture with tools/layout_png.py): 20.00 um
+wide and 136.35 um tall (2727 um2), the column pitch. Bottom to top: the cap_mim_m3_1 array (Cc, Ci, Ci,
+then dummy / Cs / Cs / dummy, each Ci and Cs unit with a unit at the same pitch on every side that faces into
+the array), three rows of transmission gates with m3 buses under each, the NMOS region (CMFB pairs and tail
+sinks in common centroid, the OTA's cascodes and interdigitated fold sinks) and the PMOS region in one n-well
+(the input pair in one row A B B A A B B A with the tail between its fingers, the current sources and CM
+control devices A B B A, the cascodes). The lower branch (INP, OUTN) sits on the left and the upper branch
+mirrored on the right; substrate-tap guard columns run up both edges; every port is labelled on metal.
+In the CI run of 2026-12-21, signoff/integrator.toml passed DRC (the kit's KLayout deck on one thread, and Magic's full rules),
+LVS (netgen, 112 devices a side after parallel devices are merged), the extraction (capacitance only) and its settling row on the extraction at the
+five corners, 24.8 to 40.3 ns (worst ss_hot; limit 45 ns), with its planted layout fault caught (SIGNOFF
+PASS). Extracted capacitance on the summing nodes: 31.9 fF (INP) and 31.0 fF (INN), 10.8 fF of it to the
+opposite output beside Ci; each MIM unit's bottom plate (metal3, about 1 fF to the substrate against 0.3 fF
+for the top plate) sits on an output or a switched left plate (design review T8).
 
 ## Set-up and the two commands
 
@@ -82,17 +131,28 @@ with it; `.ci/run` installs what else is missing):
 
     make rows    # the main job: builds everything, runs the whole column on transistors at tt over three
                  # rows through the pixel, and prints each word beside its ideal (row1_word, row1_ideal, ...)
-    make test    # builds everything and passes the tests: the word decoder's tests and the logic's benches
+    make test    # builds everything and passes the tests: the decoders' tests and the logic's benches
+
+The project needs its sign-off command, `signoff`, which comes with this kind of machine: it judges every
+row of the specification (signoff/altcolsd.limits.toml, a locked copy), the project's own rows and the drawn
+core (signoff/integrator.toml). Only a run whose last line is SIGNOFF PASS is signed off; while rows stand
+in signoff/pending the last line is SIGNOFF OPEN, and that is not a sign-off.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending. It needs the project's sign-off command `signoff`, which judges every
-row of the specification; only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-signoff/pending the verdict is SIGNOFF OPEN. Measured CI time: 1862 s (31 minutes) on 8 cores, of which
-the rows bench alone takes about 25 minutes; the whole run is about 150 CPU-minutes, so a 2-core
-machine needs about 80 minutes (an estimate from the CPU time, not measured).
+signoff/ (altcolsd, crossings, integrator), prints signoff/pending, its wall time and its CPU time (the sum
+over every process it ran). The CI run of 2026-12-21 on 8 cores
+took 4579 s (76 minutes) and 254 CPU-minutes, with up to seven other simulations of the project's make
+targets on the same machine for its first hour. That is over the 200 CPU-minutes CI must keep to, and at that CPU
+time a 2-core machine would need about 127 minutes (an estimate), over the two hours CI gets: the item stands in signoff/pending
+(ci_cpu_time) with what was tried. The whole-column runs are almost all of it, one row of the running column
+taking 18 to 37 CPU-minutes on the extraction; the three-row bench alone sets the wall time.
 
-Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch samples), `ron` (R4),
-`design-runs` (the block benches no row judges), `plots` (the two PNGs below; needs matplotlib).
+Other make targets (their runs are kept in Recorded runs of the make targets): `column` (one row), `r3` (the headroom bench over 20
+mismatch samples at tt), `crossings` (each block's shortest bench at the crossings of the corners),
+`mismatch` (the whole column under mismatch), `noise` and `noise-known` (input-referred noise, and the
+referral's known case), `draws` (one device's mismatch drawn three ways), `ron`, `design-runs` (the block
+benches no row judges), `layout` and `png` (the drawn core and its picture), `plots` (the two plots below;
+needs matplotlib).
 
 ## Plots
 
@@ -100,16 +160,20 @@ Other make targets: `column` (one row), `r3` (design review R3 over 20 mismatch 
 
 ![three rows](doc/rows.png)
 
-Both were drawn by tools/plots.py from runs of the benches waves and rows at tt (schematic), the runs
-that `make plots` repeats.
+Both from the extracted integrator core at tt, drawn by tools/plots.py: the integrator's outputs and BIT
+over the first cycles after the reset (the waves bench, `make plots`), and the three rows' words beside their
+ideals (the rows bench of the CI run of 2026-12-21).
 
 ## Where things are
 
-- `cells/` leaf cells (xschem), `spice/` the levels above them, `rtl/` the logic, `benches/` ngspice decks
-  (`benches/inc/testbed.inc`: supplies with ripple, references, clock, IBIAS mirror, pixel model),
-  `tools/words.py` the word decoder (tests in `tests/test_words.py`), `tests/logic/` the logic's benches.
-- `signoff/altcolsd.toml` the sign-off configuration (it includes the locked `signoff/altcolsd.limits.toml`);
-  `signoff/pending` what is not met or not built yet, with what was seen.
+- `cells/` leaf cells (xschem), `spice/` the levels above them, `layout/` the drawn core (Magic Tcl), `rtl/`
+  the logic, `benches/` ngspice decks (`benches/inc/`: the testbed, the column, the solver options, the
+  noise referral), `tools/` the word decoder, the BIT-edge counter and the picture scripts (tests in
+  `tests/`), `tests/logic/` the logic's benches, `tests/faults/` the planted faults.
+- `signoff/altcolsd.toml` the sign-off configuration (it includes the locked `signoff/altcolsd.limits.toml`),
+  `signoff/integrator.toml` the drawn core's (DRC, LVS, extraction, settling on the extraction),
+  `signoff/crossings.toml` the crossings kept in CI; `signoff/pending` what is not met or not built yet.
 - `benches/design.toml` the design benches that no row judges, run by make targets.
-- `doc/design-notes.md` each design failure met (symptom, cause, fix); `doc/design-review.md` the review
-  findings and the runs that show their fixes; `doc/runs.md` the recorded make-target runs.
+- `doc/design_review.rst` the review findings and the runs that show their fixes; `doc/design-notes.md` each
+  design failure met (symptom, cause, fix); `doc/runs.md` the recorded make-target runs; `doc/benches.md` and
+  `doc/logic.md` what each bench and each logic file does.

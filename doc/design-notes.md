@@ -213,15 +213,16 @@ corner named) unless a note says otherwise.
 
 ## CI time
 
-1. One row of the running column takes 25 to 33 CPU-minutes on the extraction (tt 1497 s, ff_cold with a
-   2 ns grid 1936 s), where the previous CI run (reltol 1e-3, the phase generator before the DAC gating of
+1. One row of the running column takes 25 to 33 CPU-minutes on the extraction (tt models at 1.98 V 1497 s, ff_cold 2203 s), where the previous CI run (reltol 1e-3, the phase generator before the DAC gating of
    review T4) finished its whole specification, three-row bench included, in 41 minutes; the column bench
    at ff_cold ran into signoff's 30-minute default. Cause: about 240 solver points a cycle, 190 of them in
    the 4 ns after each CLK edge, where the phase generator's chain, the comparator and the SR latch switch
    one after another at 50 ps steps; 28% of the points are rejected by the step control, 6.5 Newton
-   iterations an accepted point, 75% of the time in the devices' load (ngspice's own accounting over 8 us
-   at tt). The extraction adds its fingers as devices (124 transistors for the schematic's 91) and 469
+   iterations an accepted point, 75% of the time in the devices' load (ngspice's own accounting over 8 us,
+   tt models at 1.98 V). The extraction adds its fingers as devices (124 transistors for the schematic's 91) and 469
    capacitors. Tried: chgtol 1e-13, which lost the SR latch's state (the word read 15184 for 40506) and
    itl4 20 or 40, which changed nothing (design review T2 in Recorded runs of the make targets). Fix so
-   far: the benches' time-outs (minutes) set from the measured times, and the over-range bench's first row
-   cut after 128 cycles; the CI time itself is in the README.
+   far: the benches' time-outs (minutes) set from the measured times, the over-range bench's first row cut
+   after 128 cycles, and the three configurations run at once. The CI run of 2026-12-21 still took 254
+   CPU-minutes and 76 minutes, over the 200 CPU-minutes CI must keep to; it stays open in signoff/pending.
+   The ten rows of whole-column simulation that the locked rows ask for are the floor at this cost a row.

@@ -16,20 +16,25 @@ reltol 5e-4, klu, xtrtol 7), extracted, run as the deck that `signoff sim signof
 
 | corner | grid | word | ideal | error (LSB) | stray BIT edges | DAC overlap (ns) | solver points | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 ns | 40439 | 40456.5 | -17.5 | 0 | 0 | 126880 | 1497 |
-| tt | 2 ns | 40440 | 40452.7 | -12.7 | 0 | 0 | 134863 | 1519 |
-| ff_cold | 5 ns | T2_FFC_G5 |
-| ff_cold | 2 ns | 40572 | 40574.1 | -2.1 | 0 | 0 | 141099 | 1936 |
+| tt | 5 ns | 40418 | 40472.4 | -54.4 | 0 | 0 | 120744 | (CI run) |
+| tt | 2 ns | 40420 | 40468.1 | -48.1 | 0 | 0 | 127371 | 1093 |
+| ff_cold | 5 ns | 40573 | 40576.3 | -3.3 | 0 | 0 | 131464 | 2203 |
+| ff_cold | 2 ns | 40572 | 40574.1 | -2.1 | 0 | 0 | 141098 | 1936 |
+| tt models, 27 C, 1.98 V | 5 ns | 40439 | 40456.5 | -17.5 | 0 | 0 | 126879 | 1497 |
+| tt models, 27 C, 1.98 V | 2 ns | 40440 | 40452.7 | -12.7 | 0 | 0 | 134862 | 1519 |
 
-The two grids agree within T2_AGREE LSB of word at both corners. (The ideal moves a few LSB with the grid because
-it is taken from the column line's average over the window, which the solver samples on its own points.)
+The 5 ns run at tt is the column bench of the CI run (README); the 5 ns run at ff_cold is `signoff sim
+signoff/altcolsd.toml column --corner ff_cold` (its CPU time from `time`). The last pair was meant for tt but
+kept the ff_cold deck's supply of 1.98 V; it stands as a third pair. The two grids agree within 2 LSB
+of word at each. (The ideal moves a few LSB with the grid because it is taken from the column line's
+average over the window, which the solver samples on its own points.)
 
 Two cheaper settings were tried on the same deck and rejected:
 
-- chgtol 1e-13 (ten times the default charge tolerance), at tt: 15184 against an ideal of 40506 (5 ns grid)
+- chgtol 1e-13 (ten times the default charge tolerance), tt models at 1.98 V: 15184 against an ideal of 40506 (5 ns grid)
   and 14652 (2 ns grid), with BIT edges 48 ns after phi1 rises, at phi1's fall, in most cycles: the SR
   latch's held state lost. About 10% faster; useless.
-- itl4 20 and 40 (more Newton iterations a time point before the step is cut), 8 us at tt: the same 23653
+- itl4 20 and 40 (more Newton iterations a time point before the step is cut), 8 us, tt models at 1.98 V: the same 23653
   time points, 6711 rejected, 109441 iterations as the default; the rejected points are the step control's,
   not Newton failures.
 
@@ -94,7 +99,45 @@ x_ss_rclow_hot, keeps every output device in saturation but with little room: th
 
 ## make mismatch: design review T10, the whole column under mismatch
 
-MISMATCH_SECTION
+`make mismatch`, run as its two corners side by side: `signoff sim benches/design.toml mismatch --corner
+ss_cold --samples 8 -j 3` and the same at ff_hot (extracted integrator core; the kit's mismatch models in
+every device, the bench's pixel follower included; fixed seeds 1 to 8, the same seeds at both corners). Each
+sample converts two rows, at 0.236 and 0.764 of the span, each entered through the pixel; tools/words.py
+prints each row's signed error, their mean (the column's offset, its fixed pattern before trim) and the
+error of the difference of the two words, where the offset cancels. Each run took about an hour on one core.
+
+| corner | sample | row 1 word | ideal | error | row 2 word | ideal | error | offset (mean error) | error of the difference | stray BIT edges |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 16741 | 16980.6 | -239.6 | 51307 | 51478.1 | -171.1 | -205.3 | 68.5 | 0 |
+| ss_cold | 2 | 14796 | 14945.7 | -149.7 | 49323 | 49412.2 | -89.2 | -119.5 | 60.5 | 0 |
+| ss_cold | 3 | 15647 | 15713.1 | -66.1 | 50202 | 50191.5 | +10.5 | -27.8 | 76.6 | 0 |
+| ss_cold | 4 | 14275 | 14191.5 | +83.5 | 48787 | 48644.2 | +142.8 | +113.2 | 59.2 | 0 |
+| ss_cold | 5 | 13763 | 13964.2 | -201.2 | 48275 | 48413.3 | -138.3 | -169.8 | 62.9 | 0 |
+| ss_cold | 6 | 15276 | 15597.5 | -321.5 | 49816 | 50074.7 | -258.7 | -290.1 | 62.8 | 0 |
+| ss_cold | 7 | 14782 | 14900.4 | -118.4 | 49310 | 49364.4 | -54.4 | -86.4 | 64.0 | 0 |
+| ss_cold | 8 | 13767 | 14129.0 | -362.0 | 48283 | 48580.6 | -297.6 | -329.8 | 64.4 | 0 |
+| ff_hot | 1 | 16907 | 17139.5 | -232.5 | 51455 | 51617.0 | -162.0 | -197.3 | 70.5 | 0 |
+| ff_hot | 2 | 14740 | 15025.5 | -285.5 | 49255 | 49473.6 | -218.6 | -252.0 | 66.9 | 0 |
+| ff_hot | 3 | 15809 | 15843.0 | -34.0 | 50335 | 50302.8 | +32.2 | -0.9 | 66.2 | 0 |
+| ff_hot | 4 | 14171 | 14308.2 | -137.2 | 48668 | 48744.9 | -76.9 | -107.1 | 60.2 | 0 |
+| ff_hot | 5 | 13901 | 14117.3 | -216.3 | 48407 | 48548.5 | -141.5 | -178.9 | 74.8 | 0 |
+| ff_hot | 6 | 15287 | 15709.6 | -422.6 | 49809 | 50167.7 | -358.7 | -390.6 | 63.9 | 0 |
+| ff_hot | 7 | 15037 | 15025.9 | +11.1 | 49554 | 49472.4 | +81.6 | +46.3 | 70.6 | 0 |
+| ff_hot | 8 | 13845 | 14233.7 | -388.7 | 48357 | 48669.3 | -312.3 | -350.5 | 76.3 | 0 |
+
+| corner | offset: mean | sigma | range | error of the difference |
+|---|---|---|---|---|
+| ss_cold | -139.4 LSB | 143.3 LSB | -329.8 to +113.2 | 59.2 to 76.6 LSB |
+| ff_hot | -178.9 LSB | 154.7 LSB | -390.6 to +46.3 | 60.2 to 76.3 LSB |
+
+No sample takes the error of the difference over 256 LSB; every sample holds. The offsets (about 1.6 mV at
+the input a sigma, 1 LSB = 10.7 uV) are the column's fixed pattern before trim: nine of the 32 words, in
+five samples, lie more than 256 LSB from their ideal, so an array needs its per-column offset trimmed or subtracted,
+as the datasheet will say. Two things that are not mismatch: the same seed gives much the same offset at
+both corners (the draws are the same), and the difference reads 59 to 77 LSB more than the ideal difference
+in every sample at both corners (a gain about 0.2% high, a systematic error of the column, not of the
+samples); the offsets' mean is negative (about -140 and -180 LSB, where the column without mismatch reads
+-54 LSB at tt). No stray BIT edge in any sample.
 
 ## make draws: design review T10, one device drawn three ways
 
