@@ -76,7 +76,8 @@ headroom_min_v 0.118 to 0.149 V (sigma 0.008), gain at full swing 64.8 to 66.3 d
 the seven crossings of benches/design.toml (x_ss_rclow_hot, x_ss_rclow_cold: ss with res and cap low at
 1.62 V; x_ff_rchigh_cold: ff with res and cap high at 1.98 V, x_ff_rchigh_cold_lv the same at 1.62 V;
 x_ff_hot_lv: ff, 105 C, 1.62 V; x_ss_cold_trough, x_ss_hot_trough: the 1.595 V bottom of the ripple).
-headroom ran with 20 mismatch samples at each.
+headroom ran with 20 mismatch samples at each. headroom, stb, startup, cmp and ron ran on 2026-12-20, on the
+same bias, OTA, CMFB, comparator and transmission-gate cells as now; settle and phases on 2026-12-21.
 
 | crossing | headroom_min_v (worst of 20) | gain_min_db | pm_dm_deg | pm_cm_deg | t_bias_us | t_cmp_ns | ron tau (ns) | settle (ns) | non-overlap (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -157,7 +158,7 @@ review's supposition is not confirmed; matched devices are drawn as one device w
 
 ## make ron: design review R4
 
-`signoff sim benches/design.toml ron --corner ss_cold`: ron_max_kohm = 16.69 at VIN = 0.835 V,
+`signoff sim benches/design.toml ron --corner ss_cold` (2026-12-20, the same transmission gate as now): ron_max_kohm = 16.69 at VIN = 0.835 V,
 tau_ns_worst = 0.334 (limit 3 ns), ron_min_kohm = 1.60, ileak_off_pa = 1.62 (schematic). At the crossings
 the worst is 19.4 kOhm, tau 0.39 ns, at x_ss_cold_trough.
 
