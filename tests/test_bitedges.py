@@ -1,14 +1,12 @@
 """Tests of tools/bitedges.py, the stray-BIT-edge and DAC-overlap counter, on tables with known answers."""
 
-import io
 import os
 import sys
-import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import bitedges  # noqa: E402
+from toolrun import run_main  # noqa: E402
 
 NS = 1e-9
 VDD = 1.8
@@ -60,16 +58,7 @@ def table_text(bit_edges, gates=None, names=None, garble=None, stop=6 * PERIOD +
 
 class Counter(unittest.TestCase):
     def run_tool(self, text, *options):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "bits.dat")
-            if text is not None:
-                with open(path, "w") as stream:
-                    stream.write(text)
-            out, err = io.StringIO(), io.StringIO()
-            with redirect_stdout(out), redirect_stderr(err):
-                code = bitedges.main([path, *options])
-        values = dict(line.split(" = ") for line in out.getvalue().split("\n") if " = " in line)
-        return code, values, err.getvalue()
+        return run_main(bitedges.main, text, options)
 
     def test_known_stray_count(self):
         # Legal decisions 3 ns after rises 1, 2 and 4; stray flips at CLK fall + 0.45 ns (rise + 50.45 ns), at

@@ -1,14 +1,12 @@
 """Tests of tools/words.py, the whole-column benches' word decoder, on tables with known answers."""
 
-import io
 import os
 import sys
-import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import words  # noqa: E402
+from toolrun import run_main  # noqa: E402
 
 PERIOD = 100e-9
 STEP = 5e-9
@@ -46,16 +44,7 @@ def vin_at(share):
 
 class Decoder(unittest.TestCase):
     def run_tool(self, text, rows):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "t.dat")
-            if text is not None:
-                with open(path, "w") as stream:
-                    stream.write(text)
-            out, err = io.StringIO(), io.StringIO()
-            with redirect_stdout(out), redirect_stderr(err):
-                code = words.main([path, "--rows", str(rows)])
-        values = dict(line.split(" = ") for line in out.getvalue().split("\n") if " = " in line)
-        return code, values, err.getvalue()
+        return run_main(words.main, text, ["--rows", str(rows)])
 
     def test_known_word_and_ideal(self):
         # 0.25 of the span is exactly 16384; the word 16390 is 6 LSB above it.

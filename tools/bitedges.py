@@ -5,7 +5,7 @@ import argparse
 import bisect
 import sys
 
-from words import DecodeError, column, read_table
+from words import DecodeError, column, read_table, value_at
 
 BIT_VALID = 8e-9          # BIT is valid from P1's rise + 8 ns (ports table)
 ROUNDING = 1e-15          # an edge within 1 fs of the window's end is on it (rounding of interpolated times)
@@ -23,17 +23,6 @@ def crossings(time, values, levels):
             share = before / (before - after)
             found.append((time[i - 1] + share * (time[i] - time[i - 1]), after >= 0))
     return found
-
-
-def value_at(time, values, when):
-    """values at when, interpolated; where the table repeats a time, the last point of it."""
-    at = bisect.bisect_right(time, when)
-    if at == 0 or (at == len(time) and when > time[-1]):
-        raise DecodeError(f"{when:.4g} s lies outside the table")
-    if at == len(time) or time[at - 1] == when:
-        return values[at - 1]
-    share = (when - time[at - 1]) / (time[at] - time[at - 1])
-    return values[at - 1] + share * (values[at] - values[at - 1])
 
 
 def check_p1(rises, falls, period):

@@ -2,6 +2,7 @@
 """Word decoder of the whole-column benches: reads the words that altcolsd put out and their ideal values."""
 
 import argparse
+import bisect
 import math
 import sys
 
@@ -63,14 +64,14 @@ def rising_edges(time, values, level):
 
 
 def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
+    """values at when, interpolated; where the table repeats a time, the last point of it."""
+    at = bisect.bisect_right(time, when)
+    if at == 0 or (at == len(time) and when > time[-1]):
         raise DecodeError(f"{when:.4g} s lies outside the table")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        low, high = (middle, high) if time[middle] <= when else (low, middle)
-    share = (when - time[low]) / (time[high] - time[low])
-    return values[low] + share * (values[high] - values[low])
+    if at == len(time) or time[at - 1] == when:
+        return values[at - 1]
+    share = (when - time[at - 1]) / (time[at] - time[at - 1])
+    return values[at - 1] + share * (values[at] - values[at - 1])
 
 
 def average(time, values, start, stop):
