@@ -153,6 +153,17 @@ corner named) unless a note says otherwise.
 1. `signoff run CONFIG --only faults` first runs the whole clean specification (every bench, in parallel),
    not only the faults' rows: on the models configuration that is the whole-column benches too. Check a
    fault's row by hand with `signoff sim` on a patched copy while designing, and let CI run the faults.
+2. The whole-column benches were listed first in signoff/altcolsd.toml so that the three-row run would start
+   first; it started after the short benches all the same. Cause: signoff starts runs in the order of the
+   specification's rows, not of the configuration's benches. Fix: none; the comment that claimed it went.
+3. The column bench at ff_cold ended without a figure: "ngspice had not finished after 30 minutes". Cause:
+   signoff's default time-out; that row took 37 CPU-minutes on a busy machine. Fix: minutes = 60 (column,
+   power), 150 (rows) and 120 (the mismatch design bench), from the measured times.
+
+## CI script
+
+1. `.ci/run` printed a CPU time of 0.0 minutes. Cause: `times | tail -1` runs `times` in the pipe's subshell,
+   which has no children of its own. Fix: `times` into a file in CI's own shell, then read it.
 
 ## whole column
 
@@ -182,6 +193,9 @@ corner named) unless a note says otherwise.
    at ff_cold and tt the row reads the same word with a 5 ns and a 2 ns maximum step (Recorded runs of the make targets, design review T2), and no
    BIT edge falls outside the decision window; tools/bitedges.py counts such edges in every whole-column
    run (rows bit_edges_*, at most 0). 3e-4 held as well at 1.25 times the run time.
+6. The over-range bench, cut to one word, failed with "no such vector as v(xdut.xmod.outp)-v(xdut.xmod.outn)".
+   Cause: the same trap as benches note 2, `meas ... find` takes a vector, not an expression. Fix: `let` the
+   difference into a vector first.
 
 ## noise estimate
 
