@@ -58,7 +58,8 @@ bottom of the ripple (cmp bench, make crossings, schematic), with no wrong decis
 ## Results
 
 Made by the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 86c3422 with an empty HOME, exit 0
-(later commits change only documents, comments, a row's reason text and signoff/pending). Its `signoff run
+(later commits change only documents, comments, a row's reason text, signoff/pending, and the decoders'
+shared interpolation and test runner, which print the same figures on that run's tables). Its `signoff run
 signoff/altcolsd.toml` ended SIGNOFF OPEN: of its 26 rows 20 met and the other 6 stand on the pending list
 (the parts not built yet); signoff/integrator.toml and signoff/crossings.toml ended SIGNOFF PASS. Where a figure comes from: **extracted** means that the
 integrator core (OTA, CMFB, switches, capacitors) is the extraction of the drawn core (capacitance only) while
