@@ -83,5 +83,47 @@ let t_settle_ns = m_ab*(m_ab ge m_cd) + m_cd*(m_ab lt m_cd)
 print step_a_v step_b_v step_c_v step_d_v
 print t_settle_a_ns t_settle_b_ns t_settle_c_ns t_settle_d_ns
 print t_settle_ns
+* the residual left at the end of phi2, for the modulator model: with one dominant pole the output's last steps
+* shrink by a constant ratio q, so three points 4 ns apart ending at phi2's end give what is still to come,
+* d2 q / (1 - q) (Aitken's extrapolation), as a fraction of the step; the worst of the four tests
+let tr1a = tae - 8e-9
+let tr2a = tae - 4e-9
+meas tran rv1_a find vod at=$&tr1a
+meas tran rv2_a find vod at=$&tr2a
+let da = rv2_a - rv1_a
+let qa = (vae - rv2_a)/(da + 1e-15*(da eq 0))
+let qa = qa*(qa gt 0)*(qa lt 0.9) + 0.9*(qa ge 0.9)
+let res_a = abs((vae - rv2_a)*qa/(1 - qa)/(vae - va0))
+let tr1b = tbe - 8e-9
+let tr2b = tbe - 4e-9
+meas tran rv1_b find vod at=$&tr1b
+meas tran rv2_b find vod at=$&tr2b
+let db = rv2_b - rv1_b
+let qb = (vbe - rv2_b)/(db + 1e-15*(db eq 0))
+let qb = qb*(qb gt 0)*(qb lt 0.9) + 0.9*(qb ge 0.9)
+let res_b = abs((vbe - rv2_b)*qb/(1 - qb)/(vbe - vb0))
+let tr1c = tce - 8e-9
+let tr2c = tce - 4e-9
+meas tran rv1_c find vod at=$&tr1c
+meas tran rv2_c find vod at=$&tr2c
+let dc = rv2_c - rv1_c
+let qc = (vce - rv2_c)/(dc + 1e-15*(dc eq 0))
+let qc = qc*(qc gt 0)*(qc lt 0.9) + 0.9*(qc ge 0.9)
+let res_c = abs((vce - rv2_c)*qc/(1 - qc)/(vce - vc0))
+let tr1d = tde - 8e-9
+let tr2d = tde - 4e-9
+meas tran rv1_d find vod at=$&tr1d
+meas tran rv2_d find vod at=$&tr2d
+let dd = rv2_d - rv1_d
+let qd = (vde - rv2_d)/(dd + 1e-15*(dd eq 0))
+let qd = qd*(qd gt 0)*(qd lt 0.9) + 0.9*(qd ge 0.9)
+let res_d = abs((vde - rv2_d)*qd/(1 - qd)/(vde - vd0))
+let res = vector(4)
+let res[0] = res_a
+let res[1] = res_b
+let res[2] = res_c
+let res[3] = res_d
+let residual_ppm = 1e6*vecmax(res)
+print residual_ppm
 .endc
 .end

@@ -20,8 +20,8 @@ module tb_model;
     parameter real    V1 = 0.65, V2 = 0.88, V3 = 1.15;   // DC: the three column voltages (V)
     localparam real   VMAX = 1.25, VMIN = 0.55, TCLK = 100.0, PI = 3.141592653589793;
     // DC: each level's 256 counted decisions follow the CLK rise where rst_int falls (S0, S1, S2 after t = 0),
-    // as in benches/agree.sp
-    localparam integer S0 = 16, S1 = 278, S2 = 540;
+    // as benches/agree.sp does
+    localparam integer S0 = 20, S1 = 282, S2 = 544;
 
     logic clk = 1'b0, pd = 1'b0, rst_int = 1'b1, b;
     real  vin = 0.5 * (VMAX + VMIN), rip = 0.0;
