@@ -34,7 +34,7 @@ build/logic/altcolsd_logic.vvp: $(RTL)
 	iverilog -g2012 -Wall -s altcolsd_logic -o $@ $(RTL)
 
 # ---- logic benches in Icarus
-.PHONY: logic-test dec-reset
+.PHONY: logic-test dec-reset dec-bench
 build/logic/tb_frame.vvp: tests/logic/tb_frame.sv $(RTL)
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s tb_frame -o $@ $^
@@ -50,6 +50,32 @@ logic-test: build/logic/tb_frame.vvp
 # the reset test that the row dec_reset judges: prints unknown_outputs = N
 dec-reset: build/logic/tb_reset.vvp
 	set -o pipefail; vvp -n $< | grep -v '\$$finish'
+
+# the decimator around the modulator model, every word against the bench's own sum (row dec_bench): prints
+# failures = N, exits non-zero when the bench does not reach its end
+build/logic/tb_dec.vvp: tests/logic/tb_dec.sv model/modulator_model.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s tb_dec -o $@ $^
+
+dec-bench: build/logic/tb_dec.vvp
+	set -o pipefail; vvp -n $< | grep -v '\$$finish'
+
+# design review R8: 64 DC levels across the span through the model (typical parameters, without and with the
+# typical corner's noise) and the decimator, each word's error against its ideal: build/sweep64/sweep64.csv and
+# summary.txt; sweep-fine runs 4096 levels at (i + 1/2) / 4096 of the span into build/sweep4096/
+.PHONY: sweep64 sweep-fine
+build/logic/tb_sweep.vvp: tests/logic/tb_sweep.sv model/modulator_model.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s tb_sweep -o $@ $^
+
+sweep64: build/logic/tb_sweep.vvp
+	mkdir -p build/sweep64
+	set -o pipefail; vvp -n $< +csv=build/sweep64/sweep64.csv | grep -v '\$$finish' | tee build/sweep64/summary.txt
+
+sweep-fine: build/logic/tb_sweep.vvp
+	mkdir -p build/sweep4096
+	set -o pipefail; vvp -n $< +levels=4096 +offset=0.5 +csv=build/sweep4096/sweep4096.csv | grep -v '\$$finish' \
+	  | tee build/sweep4096/summary.txt
 
 # ---- tests: the project's own measurement code and the logic benches (the README's test command)
 .PHONY: test

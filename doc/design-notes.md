@@ -240,3 +240,17 @@ corner named) unless a note says otherwise.
    after 128 cycles, and the three configurations run at once. The CI run of 2026-12-21 still took 254
    CPU-minutes and 76 minutes, over the 200 CPU-minutes CI must keep to; it stays open in signoff/pending.
    The ten rows of whole-column simulation that the locked rows ask for are the floor at this cost a row.
+
+## decimator bench and sweep around the model (tb_dec, tb_sweep)
+
+1. WORD unknown at the bench's first look (35 ns). Cause: PD was high from time 0 by its declaration, which
+   gives the logic no rising edge; WORD is cleared by PD's edge or by the first CLK fall with PD high. Fix: both
+   benches start with PD low and raise it at 1 ns.
+2. An over-range row through the typical model reads 65534, so no all-ones window reached the saturation.
+   Cause: the first decision after the window's clear sees the integrator at exactly 0, which the model's
+   comparator (u + VCMP > 0) takes as 0. Fix: the all-ones case runs through a second model with a +1 mV
+   comparator offset (65535 twice in a row); the typical model's 65534 stays a case of its own.
+3. A first sweep grid at (i + 1/2)/64 of the span read at worst 4 LSB. Cause: there 256 x is a whole number and
+   every 256-sample boxcar of the window holds the same count of ones, so the loop's pattern error (design
+   review R8) never shows. Fix: levels at (i + 15/16)/64, 1/1024 of the span below multiples of 1/64 (64 LSB
+   near 1/2), and a 4096-level sweep beside it (118 LSB within 1/500 of the span's ends).
