@@ -20,7 +20,7 @@ def count(table, starts):
     """[(ones, mean VIN)] for each window: BIT at the CLK falls after rises start+1 .. start+COUNT, read against
     half of VDDA there; VIN averaged at the same falls."""
     time = table["time"]
-    bit, vin, vdda = column(table, "v(bit)"), column(table, "v(vin)"), column(table, "v(vdda)")
+    bit, vin, vdda = column(table, "bit"), column(table, "vin"), column(table, "vdda")
     out = []
     for start in starts:
         ones, vsum = 0, 0.0
