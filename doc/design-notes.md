@@ -254,3 +254,25 @@ corner named) unless a note says otherwise.
    every 256-sample boxcar of the window holds the same count of ones, so the loop's pattern error (design
    review R8) never shows. Fix: levels at (i + 15/16)/64, 1/1024 of the span below multiples of 1/64 (64 LSB
    near 1/2), and a 4096-level sweep beside it (118 LSB within 1/500 of the span's ends).
+
+## modulator model and its command benches (model, agree)
+
+1. The OTA DC bench for the model stopped with 'RHS "k + 1" invalid'. Cause: vectors made after the first
+   `op` belong to that operating point's plot, and the next `op` makes a new current plot without them. Fix:
+   every vector that lives across operating points is made before the first one (the const plot), as the
+   headroom bench does.
+2. The settle bench's residual lines failed with '&t: no such variable'. Cause: ngspice does not compose a
+   `$&` vector name out of a loop variable (`$&t$xe`). Fix: the four steps' lines are written out.
+3. The model bench took the comparator bench's 'errors = 0' for an ngspice error. Cause: a test for lines
+   that begin with 'error'. Fix: only 'Error:' and 'fatal error' lines count.
+4. The model's ripple path read PSR = 3e-13 (psrr_db 250) and the ripple moved no decision. Cause: the
+   psrr deck asks for mismatch with its own `.param mc_mm_switch=1`, but the corner's parameters, appended at
+   the deck's end as signoff does, set it back to 0; without mismatch the differential circuit has no path from
+   VDDA to OUTP - OUTN. Fix: the model bench leaves mc_mm_switch to the psrr deck, so the model takes one
+   fixed-seed mismatch draw (87.1 dB at tt). Under signoff's own psrr runs, the samples set the switch.
+5. The model's sine run took 43 s. Cause: the bench updated the VDDA ripple every 1 ns of 26 ms. Fix: the
+   ripple is taken at each CLK edge, where the model reads it (7 s).
+6. trtol = 20 in the agreement deck ran 1.56 times faster (157 s against 245 s for 120 cycles at tt), but
+   33 of the first 117 decisions differed from the run at the project's solver settings, in clusters of
+   ones that a first-order loop at 0.146 of the span does not make: the held latch flipped again (review T2).
+   Not used.

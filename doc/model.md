@@ -1,0 +1,66 @@
+# The modulator's real-number model
+
+model/modulator_model.sv models one CLK cycle of the transistor modulator (spice/modulator.spice) in
+SystemVerilog reals, under Icarus Verilog. It exists for the records that are too long for transistors: the
+SNDR of a sine over 2^18 cycles at every corner, the decimator's bench over many rows (tests/logic/tb_dec.sv)
+and the 64-level sweep (tests/logic/tb_sweep.sv). Every figure it gives is a model figure, and the documents
+say so.
+
+## Equations
+
+u is the differential integrator output OUTP - OUTN, b the comparator's decision, g = Cs/Ci = 1/4.
+
+    CLK rise (phi1):  b[n]   = ( u[n] + r[n] + VCMP > 0 )                       valid 8 ns later
+    CLK fall (phi2):  u[n+1] = clip( p u[n] + (1 - EPS) g_e 2 (vin + VOS + e[n] - vref(b[n])), +/-VCLIP )
+                      p = (1 + 1/A) / (1 + (1 + g)/A),   g_e = g / (1 + (1 + g)/A),   A = A(u[n])
+
+- vref(b) is VMAX for b = 1 and VMIN for b = 0: the single-input differencer of the reference thesis (chapter
+  3, Fig. 3.3 and eq. 3.3) moves 2 Cs (vin - vref) onto the two Ci each phi2, so the ones density is
+  (vin - VMIN)/(VMAX - VMIN), whatever g is.
+- A(u) is the OTA's DC gain, straight from A0 at u = 0 to A1 at the full swing 0.35 V; p is the leak and g_e
+  the gain of an integrator around an amplifier of gain A.
+- EPS is the residual of the phi2 step left at phi2's end (incomplete settling).
+- VOS is the OTA's input offset; e[n] the input-referred noise of one sample (Gaussian, VN rms, fixed seed);
+  r[n] = PSR * (VDDA - its DC value), the supply ripple at the integrator's output; VCMP the comparator's
+  offset; VCLIP the OTA's differential output limit.
+- rst_int (from col_logic) clears u at CLK fall, as the integrator's reset phase does; PD clears u and b.
+
+## Parameters, from block runs at the same corner
+
+benches/modelbench.py is the command bench `model` (and `agree`). At each corner signoff hands it the
+corner's models ($SIGNOFF_HEADER) and the cells' netlists ($SIGNOFF_NETLIST, the integrator as its layout's
+extraction). It simulates these decks again in its own folder, reads their printed figures and runs the model:
+
+| parameter | deck | figure | note |
+|---|---|---|---|
+| A0, A1 | benches/ota_dc.sp | a0, a1 | OTA, CMFB and bias cell; a servo holds OUTP - OUTN at 0 and +/-0.35 V; gain from a 20 mV move (schematic) |
+| VCLIP | benches/ota_dc.sp | vclip_v | the output where a 3 V target leaves it (schematic) |
+| VOS | benches/ota_dc.sp | vos_mv | the input that holds the output at 0; without mismatch it is the systematic offset only (schematic) |
+| EPS | benches/settle.sp | residual_ppm | the worst of four full- and half-scale steps: the last 8 ns of phi2 extrapolated (Aitken) to the step's end (extracted integrator) |
+| VN | benches/noise.sp | total_in_mv | kT/Cs and the OTA's term per sample, an estimate from .noise (design review T1; schematic) |
+| PSR | benches/psrr.sp | psrr_db | differential output per volt of VDDA at 10 kHz in the hold configuration, with the deck's own fixed-seed mismatch draw: without mismatch the circuit has no path from VDDA to OUTP - OUTN (schematic) |
+| VCMP | benches/cmp.sp | errors | the bench resolves every +/-50 uV input (0.1 mV differential) with no error, so the offset is below 0.1 mV; the model takes the bound. With errors the bench stops (schematic) |
+
+## Runs and their measurements
+
+- `model`: the model's bench (model/tb_model.sv) runs a -3 dBFS sine of 27 cycles in 2^18 samples (1030 Hz)
+  after 2048 cycles, once without and once with the bench's VDDA ripple (50 mV peak to peak, 10 kHz); the same
+  noise seed in both. tools/sndr.py takes the bits as +/-1, windows them (4-term Blackman-Harris), and sums the
+  tone's lobe (+/-4 bins) against every other bin from bin 5 to the band's edge, 19.53 kHz (bin 512). It prints
+  sndr_db (with the ripple), sndr_clean_db and ripple_loss_db (their difference).
+- `agree`: benches/agree.sp runs the modulator alone on transistors (bias, phase generator, extracted
+  integrator, comparator; the testbed's supplies, ripple, references, clock and pixel replica) through three
+  DC levels at 0.146, 0.472 and 0.854 of the span, each after a reset: rst_int falls 2 ns after CLK rises 20,
+  282 and 544 and rises 257 rises later. tools/ones.py reads BIT at the CLK falls after rises S+1 .. S+256 (as
+  col_logic reads it) and averages VIN there; the model runs the same timeline at those VIN and the bench
+  prints count_err, the worst |ones(transistors) - ones(model)|.
+
+## What the model leaves out
+
+- Slewing and any other signal-dependent settling: EPS is one linear residual.
+- Signal-dependent charge injection and the switches' R_on: the whole-column benches hold them.
+- The comparator's offset is the bench's bound, not a measurement; the OTA's offset without mismatch is zero.
+  A column's mismatch offset (sigma 143-155 LSB, make mismatch) is left to the per-column trim.
+- The whole column reads about 0.2% high (the mismatch runs' difference of two words, the rows bench): its
+  cause is not found, so the model does not carry it.
+- The supply ripple enters only through the integrator's output (PSR); the references are the bench's.
