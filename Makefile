@@ -68,9 +68,10 @@ build/logic/tb_sweep.vvp: tests/logic/tb_sweep.sv model/modulator_model.sv $(RTL
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s tb_sweep -o $@ $^
 
+SWEEP64_DIR ?= build/sweep64
 sweep64: build/logic/tb_sweep.vvp
-	mkdir -p build/sweep64
-	set -o pipefail; vvp -n $< +csv=build/sweep64/sweep64.csv | grep -v '\$$finish' | tee build/sweep64/summary.txt
+	mkdir -p $(SWEEP64_DIR)
+	set -o pipefail; vvp -n $< +csv=$(SWEEP64_DIR)/sweep64.csv | grep -v '\$$finish' | tee $(SWEEP64_DIR)/summary.txt
 
 sweep-fine: build/logic/tb_sweep.vvp
 	mkdir -p build/sweep4096
@@ -136,6 +137,62 @@ plots: all
 	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../doc/waves.png
 	test -f build/runs/rows/spec/rows/tt/rows.dat || $(MAKE) rows
 	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../doc/rows.png
+
+# ---- the datasheet's curves (doc/plots.md): tools/datasheet_plots.py draws each from a run under build/runs/plots/,
+# made here at tt when it is missing or older than what it simulates. Drawing needs matplotlib: PLOT_PYTHON names a
+# python that has it (make datasheet-plots PLOT_PYTHON=/path/to/venv/bin/python); the runs need only numpy
+PLOT_PYTHON ?= python3
+PR := build/runs/plots
+DS := tools/datasheet_plots.py
+RUN_DEPS := $(NETLISTS) build/layout/integrator.gds build/logic/altcolsd_logic.vvp $(wildcard spice/*.spice) \
+  $(wildcard benches/inc/*.inc)
+DATASHEET_PNG := doc/sndr_level.png doc/spectrum.png doc/settle.png doc/loop_gain.png doc/word_error.png doc/power.png
+.PHONY: datasheet-plots
+datasheet-plots: $(DATASHEET_PNG)
+
+# the model bench (block runs at tt, the integrator extracted, then the model's -3 dBFS sine): its log holds model_*
+$(PR)/model/spec/model/tt/command.log: benches/modelbench.py benches/ota_dc.sp benches/settle.sp benches/noise.sp \
+  benches/psrr.sp benches/cmp.sp model/modulator_model.sv model/tb_model.sv $(RUN_DEPS)
+	$(SIM) signoff/altcolsd.toml model --corner tt --out $(PR)/model -j 1 || { rm -f $@; exit 1; }
+	test -f $@
+
+# the model at 18 levels from -80 to 0 dBFS with the parameters of that log, two at a time
+$(PR)/sndr_level/sndr_level.csv: $(PR)/model/spec/model/tt/command.log $(DS) tools/sndr.py
+	python3 $(DS) sndr-sweep $< $(PR)/sndr_level -j 2
+
+$(PR)/settle/spec/settle/tt/settle.dat: benches/settle.sp $(RUN_DEPS)
+	$(SIM) signoff/altcolsd.toml settle --corner tt --out $(PR)/settle -j 1 || { rm -f $@; exit 1; }
+	test -f $@
+
+$(PR)/stb/spec/stb/tt/stb.dat: benches/stb.sp $(RUN_DEPS)
+	$(SIM) signoff/altcolsd.toml stb --corner tt --out $(PR)/stb -j 1 || { rm -f $@; exit 1; }
+	test -f $@
+
+$(PR)/wake/spec/wake/tt/power.dat: benches/wake.sp $(RUN_DEPS)
+	$(SIM) signoff/altcolsd.toml wake --corner tt --out $(PR)/wake -j 1 || { rm -f $@; exit 1; }
+	test -f $@
+
+# the same run as make sweep64, in the plots' folder
+$(PR)/sweep64/sweep64.csv: build/logic/tb_sweep.vvp
+	$(MAKE) --no-print-directory sweep64 SWEEP64_DIR=$(PR)/sweep64
+
+doc/sndr_level.png: $(PR)/sndr_level/sndr_level.csv $(PR)/model/spec/model/tt/command.log $(DS)
+	$(PLOT_PYTHON) $(DS) sndr-level $< $(PR)/model/spec/model/tt/command.log $@
+
+doc/spectrum.png: $(PR)/model/spec/model/tt/command.log $(DS)
+	$(PLOT_PYTHON) $(DS) spectrum $(PR)/model/spec/model/tt/sine_ripple/bits.txt $< $@
+
+doc/settle.png: $(PR)/settle/spec/settle/tt/settle.dat $(DS)
+	$(PLOT_PYTHON) $(DS) settle $< $(PR)/settle/spec/settle/tt/run.log $@
+
+doc/loop_gain.png: $(PR)/stb/spec/stb/tt/stb.dat $(DS)
+	$(PLOT_PYTHON) $(DS) loop $< $(PR)/stb/spec/stb/tt/run.log $@
+
+doc/word_error.png: $(PR)/sweep64/sweep64.csv $(DS)
+	$(PLOT_PYTHON) $(DS) word-error $< $@
+
+doc/power.png: $(PR)/wake/spec/wake/tt/power.dat $(DS)
+	$(PLOT_PYTHON) $(DS) power $< $(PR)/wake/spec/wake/tt/run.log $@
 
 # ---- the drawn core: layout/integrator.tcl through Magic with the kit's magicrc writes build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

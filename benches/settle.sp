@@ -125,5 +125,10 @@ let res[2] = res_c
 let res[3] = res_d
 let residual_ppm = 1e6*vecmax(res)
 print residual_ppm
+* for the datasheet's settling plot (tools/datasheet_plots.py settle): OUTP - OUTN, P2 and VDDA at the solver's
+* own points
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vod P2 VDDA
 .endc
 .end

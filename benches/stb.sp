@@ -164,5 +164,9 @@ echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_dm_phi1_mhz = $&ugf_dm_phi1_mhz"
 echo "ugf_cm_phi1_mhz = $&ugf_cm_phi1_mhz"
+* for the datasheet's loop-gain plot (tools/datasheet_plots.py loop): |T| and 180 + phase(T) of the four loops
+set wr_singlescale
+set wr_vecnames
+wrdata stb.dat m_dm2 p_dm2 m_dm1 p_dm1 m_cm2 p_cm2 m_cm1 p_cm1
 .endc
 .end

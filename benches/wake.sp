@@ -10,7 +10,7 @@ vrow row_src 0 dc 0
 rrow row_src ROW 100
 .tran 0.5n 4u
 .control
-save VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VMIN xdut.rst_int xdut.xmod.xbias.vr xdut.xmod.p1d xdut.xmod.p2 xdut.xmod.p2d xdut.xmod.xint.inp xdut.xmod.xint.inn
+save i(vsup_a) i(vam_ibias) PD VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l VDDD VMIN xdut.rst_int xdut.xmod.xbias.vr xdut.xmod.p1d xdut.xmod.p2 xdut.xmod.p2d xdut.xmod.xint.inp xdut.xmod.xint.inn
 run
 set wr_singlescale
 set wr_vecnames
@@ -52,5 +52,8 @@ let nonoverlap_21_ns = (t_p1_rise - t_p2d_fall)*1e9
 let delay_p1d_ns = (t_p1d_fall - t_p1_fall)*1e9
 let delay_p2d_ns = (t_p2d_fall - t_p2_fall)*1e9
 print nonoverlap_12_ns nonoverlap_21_ns delay_p1d_ns delay_p2d_ns
+* for the datasheet's supply-current plot (tools/datasheet_plots.py power): the analog current (I(VDDA), the
+* IBIAS pin's reference apart), PD, rst_int and phi1 at the solver's own points
+wrdata power.dat i(vsup_a) i(vam_ibias) PD xdut.rst_int xdut.xmod.p1 VDDD
 .endc
 .end
