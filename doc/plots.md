@@ -24,10 +24,13 @@ figures of settle, stb and wake are the same, digit for digit, with and without 
 
 - SNDR: 70.1 dB at -3 dBFS (the model bench's sndr_db, which the sweep's -3 dBFS point repeats exactly), 58.4 dB
   at 0 dBFS (overload). Below about -55 dBFS the SNDR stays under 0 dB, and at -80 and -75 dBFS the bitstream is
-  the same file, a plain 1010... pattern: the first-order loop around a leaky integrator (OTA gain about 2000,
-  pole 1 - g/A, a memory of about 8000 cycles) holds its mid-scale limit cycle against a small slow sine, and the
-  0.52 mV rms noise per sample does not break it. The curve is not monotonic between -35 and -20 dBFS either
-  (the first-order loop's idle tones).
+  the same file, a plain 1010... pattern. This is the first-order loop itself, not the OTA's finite gain: a
+  slow sine a few tens of microvolts high never shifts the mid-scale limit cycle by a whole step within its
+  half period, and 0.52 mV rms of noise per sample does not break it either. The same model with an ideal
+  integrator (A0 = A1 = 1e9) reads -6.8 dB at -60 dBFS and 22.2 dB at -40 dBFS, against -5.9 and 22.9 dB with
+  the tt gain (model runs of tb_model.sv with only those parameters changed). The curve is not monotonic
+  between -35 and -20 dBFS either (the first-order loop's idle tones). A pixel row is a DC level, and the DC
+  word error (below) is the figure that serves a camera.
 - word error: the two peaks of about 64 LSB sit at the levels 1/1024 below 1/2 and below 1 of the span, where the
   first-order pattern slips inside the window (design review R8); elsewhere within about +/-12 LSB.
 - settling: test A settles to 0.1% of 0.35 V 35.4 ns after P2 rises (the bench's t_settle_a_ns).
