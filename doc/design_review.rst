@@ -59,11 +59,12 @@ it. Where a figure comes from:
      - the word-error budget left out the window's pattern error
      - column and rows benches at golden-ratio levels (0.618; 0.038, 0.382, 0.962); a make target sweeping
        64 DC levels
-     - column 3.3-54.4 LSB at the five corners, worst tt; rows 110.2 LSB worst (rows at 0.038, 0.382, 0.962 of the span read -110.2, -83.4, -11.6 LSB) (CI, extracted); the 64-level sweep is not built (pending: sweep64)
+     - column 3.3-54.4 LSB at the five corners, worst tt; rows 110.2 LSB worst (rows at 0.038, 0.382, 0.962 of the span read -110.2, -83.4, -11.6 LSB) (CI, extracted); ``make sweep64`` (model with typical parameters and the decimator RTL, levels 1/1024 of the span below multiples of 1/64): worst 64 LSB near 1/2 without noise, 62 LSB near full scale with 0.525 mV rms per sample, 12 LSB or less elsewhere; ``make sweep-fine`` (4096 levels): 118 LSB within 1/500 of the span's ends, 56 near 1/2 (model)
    * - R9
      - PD cleared WORD, cut READY; first ROW at wake; READY by change
-     - frame rules in rtl/col_logic.sv; tests/logic/tb_frame.sv (``make test``)
-     - 14 passed, 0 failed (make test)
+     - frame rules in rtl/col_logic.sv; tests/logic/tb_frame.sv (``make test``); tests/logic/tb_dec.sv around the
+       model (PD inside a window and after READY, ROW during wake-up, two equal words in a row; row dec_bench)
+     - tb_frame 14 passed, 0 failed (make test); tb_dec failures = 0 (signoff sim dec_tb, model and RTL)
    * - R10
      - IBIAS kept drawing in power-down
      - PD opens the IBIAS branch; pd bench (i_pd_vdda_ua, i_pd_ibias_ua)
