@@ -53,7 +53,7 @@ dec-reset: build/logic/tb_reset.vvp
 
 # ---- tests: the project's own measurement code and the logic benches (the README's test command)
 .PHONY: test
-test: all logic-test
+test: all logic-test flow-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
@@ -110,6 +110,19 @@ plots: all
 	cd tools && python3 plots.py waves ../build/runs/waves/spec/waves/tt/waves.dat ../doc/waves.png
 	test -f build/runs/rows/spec/rows/tt/rows.dat || $(MAKE) rows
 	cd tools && python3 plots.py rows ../build/runs/rows/spec/rows/tt/rows.dat ../doc/rows.png
+
+# ---- the logic through the stock OpenROAD flow (flow/Makefile): col_logic and coef_gen routed into build/flow/
+.PHONY: flow flow-figures flow-test
+flow:
+	$(MAKE) --no-print-directory -f flow/Makefile flow
+
+# the flow bench's figures (signoff/altcolsd.toml, bench flow): slack, route violations and areas
+flow-figures:
+	$(MAKE) --no-print-directory -f flow/Makefile figures
+
+# the figures' reader on reports with known answers
+flow-test:
+	python3 -m unittest discover -s flow -p 'test_*.py' -v
 
 # ---- the drawn core: layout/integrator.tcl through Magic with the kit's magicrc writes build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,31 @@
+# Timing, antenna and area report of one routed block at one corner
+# Environment: FIG_LIB (the corner's Liberty), FIG_RESULTS (the flow's results folder), FIG_SDC.
+# The routed layout (6_final.odb) with its extracted parasitics (6_final.spef), the SDC read as after the
+# tree (derate included), one corner loaded. figures.py reads the numbers from this report.
+foreach name {FIG_LIB FIG_RESULTS FIG_SDC} {
+    if {![info exists ::env($name)]} { error "figures.tcl: $name is not set" }
+}
+read_liberty $::env(FIG_LIB)
+read_db $::env(FIG_RESULTS)/6_final.odb
+set ::clock_tree_built 1
+read_sdc $::env(FIG_SDC)                     ;# before the SPEF: a load set after it is timed wrongly
+read_spef $::env(FIG_RESULTS)/6_final.spef
+
+puts "== liberty $::env(FIG_LIB)"
+puts "== slack"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+puts "== check_setup"
+# PD is timed by its set_max_delay alone, so -no_input_delay is left out: anything printed here is a fault
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+puts "== antennas"
+check_antennas
+puts "== area"
+report_design_area
+set die [[ord::get_db_block] getDieArea]
+puts [format "die %.3f x %.3f um" [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]]
+report_cell_usage
+puts "== paths"
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+puts "== end"
