@@ -1,7 +1,5 @@
 # coef_gen timing constraints
-# Budgets count from the mean CLK arrival at this block's registers (at_mean_arrival: '-clock clk' before the
-# tree, '-clock clk -reference_pin ...' after it).
-source /opt/signoff/sdc.tcl
+source /opt/signoff/sdc.tcl ;# at_mean_arrival
 
 # The array: 1000 columns at 20 um, a 20 mm row fed from coef_gen and the row sequencer at one edge.
 set t_array_max 15.0 ;# COEF/FIRST/LAST/ROW along the 20 mm spine, a repeater a mm (about 0.5 ns each at ss), x1.5
@@ -22,7 +20,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {row pd}] ;# the row sequencer's drivers
 set_load 0.05 [all_outputs] ;# the spine's first repeater and its stub
 
-set outside [at_mean_arrival clk]
+set outside [at_mean_arrival clk] ;# port budgets count from the mean CLK arrival at this block's registers
 
 # COEF, FIRST, LAST: launched here on CLK rise, captured in every column on CLK fall (second review, case 2)
 set_output_delay {*}$outside -clock_fall -max [expr {$t_array_max + $t_skew + $t_col_max}] [get_ports {coef[*] first last}] ;# 45 ns: out within 5 ns of CLK rise

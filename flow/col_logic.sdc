@@ -1,13 +1,12 @@
 # col_logic timing constraints
-# Budgets count from the mean CLK arrival at this block's registers (at_mean_arrival: '-clock clk' before the
-# tree, '-clock clk -reference_pin ...' after it).
-source /opt/signoff/sdc.tcl
+source /opt/signoff/sdc.tcl ;# at_mean_arrival
 
 # The array: 1000 columns at 20 um, a 20 mm row fed from coef_gen and the row sequencer at one edge.
 set t_gen_max   5.0  ;# coef_gen: CLK at its registers to its output pins (held there by coef_gen.sdc)
 set t_array_max 15.0 ;# COEF/FIRST/LAST/ROW along the 20 mm spine, a repeater a mm (about 0.5 ns each at ss), x1.5
 set t_skew      10.0 ;# CLK at a far column against CLK at coef_gen: the 20 mm CLK spine's delay, of either sign
 set t_bit_max   9.0  ;# BIT valid from CLK rise + 8 ns (phi1 rise + comparator decision at ss_cold), 1 ns over
+set t_read      5.0  ;# the row readout's own input path and setup
 
 create_clock -name clk -period 100 -waveform {0 50} [get_ports clk] ;# 10 MHz, 50% duty
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -23,7 +22,7 @@ set data_in [get_ports {coef[*] first last row bit_in pd}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $data_in ;# the array's repeaters and the comparator's latch
 set_load 0.01 [all_outputs] ;# rst_int: the phasegen's NOR2 and wire; WORD and READY: a readout repeater
 
-set outside [at_mean_arrival clk]
+set outside [at_mean_arrival clk] ;# port budgets count from the mean CLK arrival at this block's registers
 
 # COEF, FIRST, LAST: launched on CLK rise at coef_gen, captured here on CLK fall (second review, case 2)
 set_input_delay {*}$outside -max [expr {$t_gen_max + $t_array_max + $t_skew}] [get_ports {coef[*] first last}] ;# 30 ns: leaves 20 ns to the registers
@@ -48,5 +47,5 @@ set_output_delay {*}$outside -min 0 [get_ports rst_int]  ;# the phasegen reads i
 
 # WORD, READY: launched on CLK fall, read by the chip's row readout on the next CLK rise over the same kind of
 # spine (READY is high from that fall to the next)
-set_output_delay {*}$outside -max [expr {$t_array_max + $t_skew + $t_gen_max}] [get_ports {word[*] ready}] ;# 30 ns: out within 20 ns of CLK fall
+set_output_delay {*}$outside -max [expr {$t_array_max + $t_skew + $t_read}] [get_ports {word[*] ready}] ;# 30 ns: out within 20 ns of CLK fall
 set_output_delay {*}$outside -min [expr {-$t_skew}] [get_ports {word[*] ready}]

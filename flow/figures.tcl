@@ -1,15 +1,13 @@
 # Timing, antenna and area report of one routed block at one corner
-# Environment: FIG_LIB (the corner's Liberty), FIG_RESULTS (the flow's results folder), FIG_SDC.
-# The routed layout (6_final.odb) with its extracted parasitics (6_final.spef), the SDC read as after the
-# tree (derate included), one corner loaded. figures.py reads the numbers from this report.
+# the corner's Liberty, the flow's results folder and the block's SDC; figures.py reads the report
 foreach name {FIG_LIB FIG_RESULTS FIG_SDC} {
     if {![info exists ::env($name)]} { error "figures.tcl: $name is not set" }
 }
 read_liberty $::env(FIG_LIB)
-read_db $::env(FIG_RESULTS)/6_final.odb
-set ::clock_tree_built 1
+read_db $::env(FIG_RESULTS)/6_final.odb       ;# the routed layout
+set ::clock_tree_built 1                     ;# the SDC as after the tree: propagated clock, budgets from it
 read_sdc $::env(FIG_SDC)                     ;# before the SPEF: a load set after it is timed wrongly
-read_spef $::env(FIG_RESULTS)/6_final.spef
+read_spef $::env(FIG_RESULTS)/6_final.spef   ;# the flow's OpenRCX extraction
 
 puts "== liberty $::env(FIG_LIB)"
 puts "== slack"

@@ -80,10 +80,11 @@ CLK fall; launched on CLK rise it would be the hold race of second review case 2
 col_logic: 20 um wide (the column pitch), core 18.16 um wide (two sites of margin each side), a row of margin
 at top and bottom for the pins. Columns abut left and right, so pins sit on the top edge (CLK, PD, ROW, COEF,
 FIRST, LAST, from the array's shared lines) and the bottom edge (BIT in; RST_INT, WORD, READY out)
-(flow/col_logic_io.tcl). Power (flow/pdn_column.tcl): the platform's grid with one VDD and one VSS met4
-stripe, 1.6 um wide at x = 4.2 and 14.2 um, in place of the platform's 27.14 um pitch; met1 rails and met5
-straps (the pins) as the platform. A 20 x 240 um die closes too (run below) but its detailed route takes half
-as long again.
+(flow/col_logic_io.tcl). Power (flow/pdn_column.tcl): the platform's grid (met1 rails, met4 stripes, met5
+straps that are the pins) with one VSS and one VDD met4 stripe, 1.6 um wide at x = 4.3 and 14.3 um, in place
+of the platform's 27.14 um pitch at 13.57 um, which stops the flow in a 20 um die (PDN-0185); the met5 straps
+run out to the die's left and right sides, so abutted columns join on them. A 20 x 240 um die closes too (run
+below) but its detailed route takes half as long again.
 
 ## Figures
 
@@ -118,8 +119,16 @@ Worst slack at the ports, slow corner (ns; setup, hold): col_logic COEF/FIRST/LA
 COEF/FIRST/LAST 3.39, 41.06 (its clock-to-out is 1.6 ns of its 5 ns); ROW 17.10, 40.82. At the fast corner
 the port hold slacks are 39.8 ns or more. (OpenROAD on the same routed layouts, one corner loaded, by hand.)
 
-Time: `/usr/bin/time make -s flow-figures` from an empty build/flow on 3 cores: 537 CPU-seconds (9.0
-CPU-minutes), 356 s elapsed; col_logic 352 CPU-s, coef_gen 213 CPU-s as the flow's cpu_time.txt counts them
-in the signoff run. Pin access, which the stock flow runs in both global and detailed routing, takes more
-than half of it (col_logic 95 + 99 CPU-s, coef_gen 52 + 53 CPU-s; its via-in-pin layers changed nothing). The 20 x 240 um col_logic took 530 CPU-s (build/runs/flow/h240: setup 1.928, hold 0.119 ns,
+Time, from an empty build/flow on 3 cores (the two blocks one after the other), with other jobs on the
+machine: 9 to 11 CPU-minutes, 6 to 7 minutes elapsed.
+
+| run | CPU | elapsed |
+|---|---|---|
+| `/usr/bin/time make -s flow-figures`, first cut (met5 straps inside the core) | 537 s | 356 s |
+| the same from a clean clone, with only PATH, FLOW_HOME, PDK_ROOT and an empty HOME set | 601 s | 379 s |
+| `/usr/bin/time signoff sim ... flow` (the figures above; machine load about 7 of 8 cores) | 680 s | 433 s |
+
+In the last run col_logic took 424 CPU-s and coef_gen 244 CPU-s (build/flow/BLOCK/cpu_time.txt). Pin
+access, which the stock flow runs in both global and detailed routing, takes more than half (in the first
+run col_logic 95 + 99 CPU-s, coef_gen 52 + 53 CPU-s; setting its via-in-pin layers changed nothing). The 20 x 240 um col_logic took 530 CPU-s (build/runs/flow/h240: setup 1.928, hold 0.119 ns,
 no violation).
