@@ -8,7 +8,7 @@ export SYNTH_ARGS = -noabc
 
 # repair and timing at the two ends of the macro's range (1.62-1.98 V, -40..105 C). Slow: ss at 1.60 V, the
 # nearest below 1.62 V; at that supply the cells are slower cold than hot (temperature inversion: the routed
-# col_logic has 0.5 ns less setup slack at -40 C than at 100 C, the hottest view there is), so the flow repairs
+# col_logic has 0.3-0.5 ns less setup slack at -40 C than at 100 C, the hottest view there is), so the flow repairs
 # at -40 C and the figures time 100 C too. Fast: ff at 1.95 V, -40 C, the fastest cells (least hold slack).
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
