@@ -193,6 +193,14 @@ doc/word_error.png: $(PR)/sweep64/sweep64.csv $(DS)
 
 doc/power.png: $(PR)/wake/spec/wake/tt/power.dat $(DS)
 	$(PLOT_PYTHON) $(DS) power $< $(PR)/wake/spec/wake/tt/run.log $@
+# ---- the logic through the stock OpenROAD flow (flow/Makefile): col_logic and coef_gen routed into build/flow/
+.PHONY: flow flow-figures
+flow:
+	$(MAKE) --no-print-directory -f flow/Makefile flow
+
+# the flow bench's figures (signoff/altcolsd.toml, bench flow): slack, route violations and areas
+flow-figures:
+	$(MAKE) --no-print-directory -f flow/Makefile figures
 
 # ---- the drawn core: layout/integrator.tcl through Magic with the kit's magicrc writes build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
