@@ -80,9 +80,12 @@ it. Where a figure comes from:
      - phi1 gives the lower margin of both loops at every corner: pm_dm_deg 69.1-75.0, pm_cm_deg 62.2-74.0 (CI, schematic)
    * - S2
      - COEF, FIRST and LAST had no defined edges: a hold race the flow would pass
-     - rtl/coef_gen.sv launches them on CLK rise, rtl/col_logic.sv captures them with BIT on CLK fall; the
-       flow's constraints come with the flow
-     - RTL holds the rule; the flow is not built yet (pending: flow rows, with this rule in their reason)
+     - rtl/coef_gen.sv launches them on CLK rise, rtl/col_logic.sv captures them with BIT on CLK fall;
+       flow/col_logic.sdc and flow/coef_gen.sdc time that launch and capture with +/-10 ns of array skew (a
+       20 mm CLK spine, 1000 columns) and a 5% derate, at the slow and fast Liberty corners (doc/flow.md)
+     - worst setup slack 1.842 ns, hold slack 0.103 ns, no route violation; COEF, FIRST and LAST into
+       col_logic: 13.79 ns setup, 40.16 ns hold slack at the slow corner (make flow-figures, routed layout
+       with OpenRCX parasitics)
    * - S3
      - an over-range row corrupted the next row
      - col_logic clears the integrator in the first cycle of every window (tb_frame); overrange bench,
