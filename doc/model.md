@@ -64,3 +64,19 @@ extraction). It simulates these decks again in its own folder, reads their print
 - The whole column reads about 0.2% high (the mismatch runs' difference of two words, the rows bench): its
   cause is not found, so the model does not carry it.
 - The supply ripple enters only through the integrator's output (PSR); the references are the bench's.
+
+## Agreement seen while designing
+
+`signoff sim signoff/altcolsd.toml agree` at tt (the agreement deck alone, counted with tools/ones.py), ss_hot
+and ff_cold (the whole command bench), 2026-12-21:
+
+| corner | VIN (V) | transistors | model |
+|---|---|---|---|
+| tt | 0.6528, 0.8803, 1.1469 | 38, 121, 219 | 37, 120, 218 |
+| ss_hot | 0.6517, 0.8791, 1.1456 | 38, 121, 218 | 37, 120, 217 |
+| ff_cold | 0.6538, 0.8814, 1.1481 | 38, 121, 218 | 37, 121, 218 |
+
+count_err = 1 at each. Where they differ the transistors read one count above the model. Over 256 cycles the
+count of a first-order loop is the input's sum plus the difference of the integrator's states at the window's
+two ends, so a start state after the reset that differs by about one step, or the column's systematic +0.2%,
+would each give it; the cause is not found, and the model does not carry it.
