@@ -6,13 +6,17 @@ folded-cascode OTA and differential-difference-amplifier common-mode feedback, c
 at OSR 256 by a triangular (sinc^2) window into one 16-bit word a pixel row (512 cycles, 19.5 k rows/s). It
 has a power-down pin with a defined wake-up, and runs from 1.62 to 1.98 V over -40 to 105 C.
 
-This is the second cut. Every block is on transistors (xschem leaf cells, SPICE above them) and the column
-logic in SystemVerilog runs in the transistor benches through ngspice's d_cosim with Icarus. The integrator
-core (OTA, CMFB, transmission gates, Cs, Ci and Cc as cap_mim_m3_1 units, reset switches) is drawn in
-layout/integrator.tcl, 20.00 um wide, and every bench that holds the integrator simulates its extraction.
-Not built yet, and listed in signoff/pending: the real-number model of the modulator (and with it the SNDR
-rows and the model-against-transistors row), the decimator's self-checking bench and OpenROAD flow, and the
-datasheet.
+**The datasheet is doc/datasheet.md**: ports, frame rules, operating conditions, every row of the
+specification with its figure and the run that made it, and the main curves.
+
+Every block is on transistors (xschem leaf cells, SPICE above them) and the column logic in SystemVerilog runs
+in the transistor benches through ngspice's d_cosim with Icarus. The integrator core (OTA, CMFB, transmission
+gates, Cs, Ci and Cc as cap_mim_m3_1 units, reset switches) is drawn in layout/integrator.tcl, 20.00 um wide,
+and every bench that holds the integrator simulates its extraction. A real-number SystemVerilog model of the
+modulator (model/, doc/model.md) takes its parameters from block simulations at each corner and gives the SNDR
+rows; it agrees with the transistors within one count of 256 at three DC levels. The decimator has a
+self-checking bench around the model (tests/logic/tb_dec.sv), and goes through the kit's OpenROAD flow
+(flow/, doc/flow.md): col_logic routed in a 20 um column, coef_gen once for the array.
 
 ## Block diagram
 
@@ -153,7 +157,9 @@ mismatch samples at tt), `crossings` (each block's shortest bench at the crossin
 `mismatch` (the whole column under mismatch), `noise` and `noise-known` (input-referred noise, and the
 referral's known case), `draws` (one device's mismatch drawn three ways), `ron`, `design-runs` (the block
 benches no row judges), `layout` and `png` (the drawn core and its picture), `plots` (the two plots below;
-needs matplotlib).
+needs matplotlib), `dec-bench` (the decimator around the model), `sweep64` and `sweep-fine` (DC levels through
+the model and the decimator), `flow` and `flow-figures` (the logic through OpenROAD), `datasheet-plots` (the
+datasheet's curves; drawing needs matplotlib, PLOT_PYTHON names a python that has it).
 
 ## Plots
 
@@ -168,13 +174,16 @@ ideals (the rows bench of the CI run of 2026-12-21).
 ## Where things are
 
 - `cells/` leaf cells (xschem), `spice/` the levels above them, `layout/` the drawn core (Magic Tcl), `rtl/`
-  the logic, `benches/` ngspice decks (`benches/inc/`: the testbed, the column, the solver options, the
-  noise referral), `tools/` the word decoder, the BIT-edge counter and the picture scripts (tests in
-  `tests/`), `tests/logic/` the logic's benches, `tests/faults/` the planted faults.
+  the logic, `model/` the modulator's real-number model and its bench, `flow/` the logic's OpenROAD flow,
+  `benches/` ngspice decks (`benches/inc/`: the testbed, the column, the solver options, the noise referral)
+  and the model's command bench (benches/modelbench.py), `tools/` the word decoder, the BIT-edge counter, the
+  ones-count, the SNDR measurement and the picture scripts (tests in `tests/`), `tests/logic/` the logic's
+  benches, `tests/faults/` the planted faults.
 - `signoff/altcolsd.toml` the sign-off configuration (it includes the locked `signoff/altcolsd.limits.toml`),
   `signoff/integrator.toml` the drawn core's (DRC, LVS, extraction, settling on the extraction),
   `signoff/crossings.toml` the crossings kept in CI; `signoff/pending` what is not met or not built yet.
 - `benches/design.toml` the design benches that no row judges, run by make targets.
 - `doc/design_review.rst` the review findings and the runs that show their fixes; `doc/design-notes.md` each
   design failure met (symptom, cause, fix); `doc/runs.md` the recorded make-target runs; `doc/benches.md` and
-  `doc/logic.md` what each bench and each logic file does.
+  `doc/logic.md` what each bench and each logic file does; `doc/model.md` the model; `doc/flow.md` the
+  flow; `doc/plots.md` the datasheet's curves and their runs; `doc/datasheet.md` the datasheet.

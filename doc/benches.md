@@ -83,3 +83,23 @@ decodes the words and prints word_err_lsb, the worst |word - ideal| of the three
 
 Integrator outputs and BIT of one running altcolsd column over a few cycles, for the datasheet plot: the
 bench writes waves.dat for tools/plots.py.
+
+## agree.sp
+
+The modulator alone on transistors (bias, phase generator, extracted integrator, comparator) on the column's
+testbed, converting three DC levels (0.146, 0.472, 0.854 of the span) with a reset before each: rst_int falls
+2 ns after CLK rises 20, 282 and 544 and rises 257 rises later. It writes agree.dat (BIT, VIN, VDDA at the
+solver's points); the command bench `agree` (benches/modelbench.py) counts BIT at the 256 CLK falls after each
+release with tools/ones.py, runs the model at the VIN seen there and prints count_err.
+
+## ota_dc.sp
+
+The OTA with its CMFB and the bias cell, a bench servo holding OUTP - OUTN at 0, +/-0.35 V and past both
+rails: prints vos_mv (the input that holds the output at 0), a0 and a1 (the gain at 0 and at the full swing,
+from a 20 mV move) and vclip_v (the output where a 3 V target leaves it), for the model.
+
+## modelbench.py
+
+The command benches `model` and `agree`: the model's parameters from ota_dc, settle (residual_ppm), noise
+(total_in_mv), psrr (psrr_db, with the deck's own mismatch draw) and cmp (errors) at signoff's corner, then the
+model. doc/model.md has the whole of it.

@@ -276,3 +276,16 @@ corner named) unless a note says otherwise.
    33 of the first 117 decisions differed from the run at the project's solver settings, in clusters of
    ones that a first-order loop at 0.146 of the span does not make: the held latch flipped again (review T2).
    Not used.
+
+## logic through the OpenROAD flow (flow/)
+
+1. Route markers that would not clear: the first col_logic (20 x 200 um, 68% of the core in cells, pins placed
+   by the flow) spent 355 s in detailed routing with two met3 spacing markers (pin coef[7] against a VDD via
+   stack) through 20 iterations. Cause: the pin placer put pins on the left and right edges beside the power
+   vias, where they would also touch the next column. Fix: pins on the top and bottom edges only, die 280 um tall.
+2. Global routing overflowed (GRT-0116, 12 on met2 and met4). Cause: in a 20 um column every long net runs
+   upright, and the met4 stripes took about a third of met4's tracks. Fix: one VDD and one VSS met4 stripe.
+3. The platform's power grid did not fit (PDN-0185, "Insufficient width (17.94 um) to add straps on layer met4"
+   at its 27.14 um pitch). Fix: flow/pdn_column.tcl.
+4. The slow corner at 100 C was not the slowest: at 1.60 V the cells are slower cold (0.3-0.5 ns less setup
+   slack). Fix: the flow repairs at ss_n40C_1v60, and the figures time ss_100C_1v60 beside it.

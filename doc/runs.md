@@ -42,6 +42,13 @@ Earlier, on the first-cut circuit (schematic; before the OTA and CMFB repairs of
 read 40496 and 40496 at ff_cold and 40447 and 40447 at tt at reltol 5e-4, where reltol 1e-3 read 40506 and
 40507 at ff_cold (and on the review's own circuit 201 LSB, with a latch flip).
 
+A third setting, on the agreement deck (benches/agree.sp cut to 12 us, 120 cycles at tt, extracted):
+
+- trtol 20 (the step control's truncation-error factor, default 7): 14827 accepted and 5513 rejected points,
+  115252 iterations, 157 s, against 26398, 10712, 174630 and 245 s at the project's settings; but 33 of the
+  first 117 decisions differed, with clusters of ones a first-order loop at 0.146 of the span does not make:
+  the held latch flipped again. Rejected.
+
 ## make noise: design review T1, input-referred noise per sample at every corner
 
 `signoff sim benches/design.toml noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` (schematic OTA, CMFB and
@@ -179,3 +186,35 @@ netlist (a one-off sum, not a committed tool), beside the units' own capacitance
 
 With the top plates on the summing nodes and the right plates, each bottom plate's larger parasitic to
 the substrate sits on a driven node (an output or a switched left plate).
+
+## The model, the agreement and the model's planted fault (signoff sim, before CI)
+
+`signoff sim signoff/altcolsd.toml model --corner C` (block runs at C, then the model; model figures, its
+parameters from the schematic blocks and the extracted integrator's settle run):
+
+| corner | a0 | a1 | vclip (V) | eps | vn (mV) | psr | sndr_db | sndr_clean_db | ripple_loss_db |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2023 | 1939 | 1.764 | 5.2e-4 | 0.525 | 4.4e-5 | 70.14 | 70.14 | 0 |
+| ss_hot | 1741 | 1536 | 1.574 | 1.15e-3 | 0.547 | 2.9e-5 | 69.95 | 69.95 | 0 |
+| ss_cold | 1558 | 1532 | 1.593 | 1.23e-3 | 0.430 | 1.5e-4 | 71.10 | 71.11 | 0.012 |
+| ff_hot | 2194 | 2059 | 1.925 | 6.9e-4 | 0.633 | 5.0e-5 | 69.63 | 69.63 | 0 |
+| ff_cold | 2239 | 2190 | 1.951 | 1.4e-4 | 0.496 | 5.6e-5 | 70.43 | 70.44 | 0.004 |
+
+The model bench takes 2.4 CPU-minutes at tt. `signoff sim signoff/altcolsd.toml agree --corner C`: count_err 1
+at tt, ss_hot and ff_cold (doc/model.md has the counts), 27 CPU-minutes at tt and 35 to 48 at ss_hot and ff_cold
+with other runs on the machine.
+
+The planted fault tests/faults/ota_cascode_gate_on_ib.patch, applied by hand to a copy of the project and run
+with `signoff sim signoff/altcolsd.toml model`: sndr_db 15.5 at tt (a0 1.1, a1 13.9, vclip 0.65 V), 30.0 at
+ss_cold and 17.0 at ff_hot, so row sndr fails at each; signoff plants it itself in CI.
+
+## The decimator around the model: make sweep64 and make sweep-fine
+
+tests/logic/tb_sweep.sv, the model with its default (typical) parameters and the decimator RTL, one whole row
+after a first row at each level; without noise and with 0.525 mV rms per sample (seed 1):
+
+- `make sweep64` (levels (i + 15/16)/64 of the span): worst 64 LSB at 0.499 of the span without noise, 62 LSB at
+  0.999 with noise; 12 LSB or less at every other level.
+- `make sweep-fine` (4096 levels at (i + 1/2)/4096): worst 118 LSB at 0.998 and 117 LSB at 0.002, with and without
+  noise; 56 LSB near 1/2, 38-39 near 1/3 and 2/3, 24-28 near 1/5, 1/4 and 3/4, 8 or less near 0.382 and 0.618;
+  6.8 LSB rms (7.3 with noise).
