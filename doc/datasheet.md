@@ -1,0 +1,229 @@
+# altcolsd datasheet
+
+altcolsd is one column of a column-parallel analog-to-digital converter for a logarithmic image sensor on
+SKY130: a first-order switched-capacitor delta-sigma modulator clocked at 10 MHz, decimated at OSR 256 by a
+triangular (sinc^2) window of 512 cycles into one 16-bit word a pixel row, 19.53 k rows/s. The column is
+20 um wide, the pitch of the pixel array; its analog core is drawn, the column's logic goes through the
+standard-cell flow, and one coefficient generator serves the whole array. It has a power-down pin with a
+defined wake-up and runs from 1.62 to 1.98 V over -40 to 105 C.
+
+This document is the guide for a designer who places the macro. Every figure names the run that made it and
+says where it comes from:
+
+- **extracted**: transistors, with the drawn integrator core (OTA, CMFB, switches, capacitors) as its layout's
+  capacitance-only extraction; the bias cell, phase generator and comparator are schematic (they have no
+  layout yet).
+- **schematic**: transistors from the xschem leaf cells, no layout.
+- **model**: the real-number SystemVerilog model of the modulator (doc/model.md), its parameters taken from
+  block simulations at the same corner.
+- **RTL** / **routed**: the logic in Icarus Verilog / the logic's routed layout from the OpenROAD flow.
+- **estimate**: a figure from an analysis that the simulator cannot make directly (named as such).
+
+Corners: tt (typical models, 1.8 V, 27 C), ss_hot (slow, 1.62 V, 105 C, resistors and capacitors high),
+ss_cold (slow, 1.62 V, -40 C), ff_hot (fast, 1.98 V, 105 C, resistors and capacitors low), ff_cold (fast,
+1.98 V, -40 C). Whole-column benches add 50 mV peak-to-peak of 10 kHz ripple to VDDA.
+
+## Block diagram
+
+```
+ VMAX VMIN                                  VDDA            VDDD
+  |    |                                     |               |
+  |    +---------------------------+   +-----------+   +-------------+
+  |    | vcmi = VMIN               |   | comparator|   | col_logic   |-- WORD[15:0]
+  v    v                           |   | double-   |   | accumulator |-- READY
+VIN ->[ integrator: Cs 20 fF,      |-->| tail latch|-->| wake counter|-- BIT
+      | Ci 80 fF (g = 1/4); tgates,|vop| + SR latch|BIT| rst_int     |
+      | 1-bit DAC on VMAX/VMIN     |von| clk = phi1|   +-------------+
+      | OTA (folded cascode)       |   +-----------+     ^   ^    ^
+      | CMFB (DDA, pairs on vcmo)  |        ^            |   |    |
+      +----------------------------+        |   COEF[8:0], FIRST, LAST (one coef_gen for the array)
+          ^ phases, rst_int   ^ biases, vcmo = VDDA/2
+ CLK ->[ phasegen: phi1 phi2 and delayed copies, DAC gating ]   ROW, PD, CLK -> coef_gen
+ PD  ->[ bias: beta multiplier, start-up, PD, vcmo, mirrors ]
+ IBIAS->[ column-load mirror x5, PD opens it ] -> sinks 10 uA from VIN (pixel follower load)
+```
+
+The modulator is the single-input differencer of "Low-Area Low-Power Delta-Sigma Column and Pixel Sensors"
+(A. Mahmoodi, PhD thesis, University of Alberta, 2011), chapter 3, Fig. 3.3: the upper branch samples VIN in
+phi1 and takes the reference that BIT chooses in phi2, the lower branch the reverse, so each cycle moves
+2 Cs (VIN - vref) onto the two Ci and the ones density is (VIN - VMIN)/(VMAX - VMIN). The comparator is a
+double-tail latch, not the StrongARM that the specification names: the StrongARM with an NMOS pair at a
+0.6 V input common mode took 17 to 20 ns to decide +/-1 mV at ss_cold against 8 ns allowed (README, design
+review T9).
+
+## Ports
+
+| port | direction | domain | meaning |
+|---|---|---|---|
+| VDDA | supply | 1.62-1.98 V | analog supply |
+| VDDD | supply | 1.62-1.98 V | column logic supply |
+| VSS | supply | 0 V | the only ground (one substrate tap net) |
+| VIN | in | VMIN..VMAX | column line from the pixel's source follower; the macro sinks the follower's 10 uA load from it (5 x IBIAS) |
+| VMAX, VMIN | in | 1.25 V, 0.55 V | references (span 0.70 V); VMIN is also the integrator's input common mode. Driven from low-impedance buffers shared by the array |
+| IBIAS | in | 2 uA | reference current into the macro from a PMOS mirror; PD opens its branch so the pin draws nothing |
+| CLK | in | VDDD | 10 MHz, 50% duty; phi1 follows CLK high, phi2 CLK low |
+| ROW | in | VDDD | row start: one CLK cycle high, sampled on CLK rise (launch it from a register on CLK fall: doc/flow.md) |
+| PD | in | VDDD | power-down, high = off, asynchronous; clears the logic, WORD included |
+| COEF[8:0], FIRST, LAST | in | VDDD | from the array's one coef_gen: launched on CLK rise, captured on CLK fall |
+| BIT | out | VDDA | the modulator's decision, valid from CLK rise + 8 ns to the next CLK rise |
+| WORD[15:0] | out | VDDD | the word of the last complete window |
+| READY | out | VDDD | high for one CLK cycle (CLK fall to CLK fall) each time WORD is loaded |
+
+coef_gen (rtl/coef_gen.sv) has CLK, PD and ROW in and COEF[8:0], FIRST and LAST out: after ROW, COEF = n + 1
+for n = 0..255, 511 - n for n = 256..510 and 0 at n = 511 (the sum is 65536), FIRST high at n = 0 and LAST at
+n = 511.
+
+## Conversion and frame rules
+
+- WORD = sum over the 512-cycle window of BIT x COEF, saturating at 65535: WORD = 65536 (VIN - VMIN)/(VMAX - VMIN)
+  for a DC input, with VIN averaged over the window with triangular weights.
+- A window starts at the CLK rise where ROW is sampled and ends 512 cycles later; READY rises at its last CLK
+  fall, 511.5 cycles after that rise, and WORD holds until the next load.
+- The integrator is cleared in the first cycle of every window, so an over-range row leaves no trace in the
+  next (second review of the plan, case 3).
+- The first ROW after PD falls comes at least 16 CLK cycles later. The logic holds the integrator in reset for
+  2 + 12 cycles after PD's release; a window that starts earlier gets no READY (the logic itself accepts a ROW
+  from the 14th rise on: tests/logic/tb_dec.sv).
+- A ROW inside a window restarts it; the cut window gets no READY.
+- PD clears WORD: raise PD no sooner than one row after the last READY, once WORD has been read.
+- Two equal words in a row each get their READY.
+
+| event (CLK rises at 0) | time | source |
+|---|---|---|
+| phi1 (sampling, comparator decision) | about 1.5 to 50.5 ns | phasegen |
+| BIT valid | CLK rise + 8 ns at most | comparator: 3.04 ns at ss_cold, 3.43 ns at worst crossing (make crossings, schematic) |
+| col_logic reads BIT, COEF, FIRST, LAST | CLK fall (50 ns) | RTL |
+| phi2 (integration) | about 52 to 100 ns | the integrator settles to 0.1% within 45 ns |
+
+## Operating conditions
+
+| quantity | min | typ | max | note |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 V | 1.8 V | 1.98 V | benches add 50 mV peak-to-peak, 10 kHz on VDDA |
+| temperature | -40 C | 27 C | 105 C | |
+| CLK | | 10 MHz | | 50% duty, 1 ns edges |
+| VMAX / VMIN | | 1.25 / 0.55 V | | benches drive each through 100 Ohm with 1 pF |
+| IBIAS | | 2 uA | | from a PMOS mirror on VDDA |
+| VIN | VMIN | | VMAX | a row 100 mV beyond VMAX recovers in the next row |
+| column line | | 1.5 pF | | benches: a 5 V nfet source follower on a 3.3 V pixel supply |
+
+## Performance
+
+All figures below are from the CI run of 2026-12-21 on commit 50a762a (`.ci/run` on a clean clone with an
+empty HOME, exit 0; `signoff run signoff/altcolsd.toml` ended SIGNOFF PASS, 26 of 26 rows met, 3 planted faults
+caught), unless the row says otherwise.
+
+| row | limit | figure (worst, and the range over the corners or samples) | corners | from |
+|---|---|---|---|---|
+| settle: integrator settles to 0.1% of a full-scale step | <= 45 ns | 40.3 ns at ss_hot (24.8-40.3) | all five | extracted |
+| pm_ota: OTA differential loop phase margin (lower of phi1, phi2) | >= 55 deg | 69.1 deg at ff_cold (69.1-75.0) | all five | schematic |
+| pm_cmfb: common-mode loop phase margin | >= 55 deg | 62.2 deg at ff_cold (62.2-74.0) | all five | schematic |
+| psrr: differential PSRR at 10 kHz, hold configuration, untrimmed | >= 50 dB | 54.7 dB, the worst of 20 fixed-seed mismatch samples (54.7-93.6) | tt | schematic |
+| wake: PD fall to the first valid bit, bias within 1% | <= 2 us | 1.323 us at ss_cold (1.320-1.323) | all five | extracted |
+| i_active: I(VDDA) + I(IBIAS), average over a row | <= 120 uA | 44.4 uA (the pixel's 10 uA load comes from the pixel supply) | tt | extracted |
+| i_pd: the same in power-down, clock stopped | <= 2 uA | 0.041 uA | ff_hot | extracted |
+| sndr: -3 dBFS 1030 Hz sine, OSR 256, 50 mV ripple on VDDA | >= 60 dB | 69.6 dB at ff_hot (69.6-71.1) | all five | model |
+| sndr_stretch (stretch) | >= 66 dB | 69.6 dB at ff_hot | all five | model |
+| ripple_loss (stretch): SNDR without less with the ripple | <= 1 dB | 0.012 dB at ss_cold (0-0.012) | all five | model |
+| conversion: one row at 0.618 of the span after wake-up, abs(WORD - ideal) | <= 256 LSB | 54.4 LSB at tt (3.3-54.4) | all five | extracted |
+| conversion_rows: rows at 0.038, 0.382, 0.962 of the span through the pixel | <= 256 LSB | 110.2 LSB (the rows read -110, -83 and -12 LSB) | tt | extracted |
+| startup: bias within 1% after a 10 us supply ramp or a 10 ns edge | <= 2 us | 0.389 us at ff_hot (0.344-0.389) | all five | schematic |
+| agree: ones-count over 256 cycles, transistors against the model, three DC levels | <= 2 counts | 1 count at every corner | all five | extracted against model |
+| core_width: the drawn OTA, CMFB and integrator core | <= 20 um | 20.00 um | layout | drawn |
+| core_area (stretch, reported) | | 2727 um2 (20.00 x 136.35 um) | layout | drawn |
+| dec_bench: decimator around the model, words that differ from the bench's own sum | 0 | 0 | logic | model and RTL |
+| dec_reset: output bits unknown after reset | 0 | 0 | logic | RTL |
+| flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 1.842 ns (col_logic, ss_n40C_1v60) | flow | routed |
+| flow_hold: worst hold slack | >= 0 ns | 0.103 ns (col_logic, ff_n40C_1v95) | flow | routed |
+| flow_drc: detailed-route and antenna markers | 0 | 0 | flow | routed |
+
+The project's own rows, in the same run:
+
+| row | limit | figure | corners | from |
+|---|---|---|---|---|
+| overrange_recovery: a row 100 mV above VMAX, then a row at 0.99 of the span | <= 256 LSB | 5.9 LSB (the first row drove the integrator to 1.74 V differential) | tt | extracted |
+| headroom_mismatch: every OTA output device above Vdsat at full swing, 20 samples | >= 0 V | 0.080 V at ss_cold (0.080-0.201) | ss_hot, ss_cold, ff_hot, ff_cold | schematic |
+| dac_overlap: the DAC gates never both on | 0 ns | 0 | all five | extracted |
+| bit_edges (column, rows, power, over-range, wake): BIT edges outside the decision window | 0 | 0 | as each bench | extracted |
+| headroom at the crossings of the corners (signoff/crossings.toml) | >= 0 V | passed (SIGNOFF PASS) | three crossings | schematic |
+| settle on the drawn core alone, with DRC, LVS and extraction (signoff/integrator.toml) | <= 45 ns | 40.3 ns at ss_hot; DRC and LVS clean (SIGNOFF PASS) | all five | extracted |
+
+Other figures, from make targets and runs recorded in doc/runs.md (each named there):
+
+| quantity | figure | from |
+|---|---|---|
+| input-referred noise per sample | 0.43-0.63 mV rms over the five corners, 0.52 mV at tt (`make noise`) | schematic, an estimate from .noise |
+| per-column offset, before trim | sigma 143-155 LSB (about 1.6 mV) at ss_cold and ff_hot, 8 samples; the difference of two words within 59-77 LSB of ideal (`make mismatch`) | extracted |
+| DC word error through the model and the decimator | 64 LSB worst of 64 levels (near 1/2 of the span), 12 LSB or less away from simple fractions; 118 LSB within 1/500 of the span's ends (`make sweep64`, `make sweep-fine`) | model and RTL |
+| comparator decision, +/-1 mV | 3.04 ns at ss_cold, 3.43 ns at the worst crossing of the corners (`make crossings`) | schematic |
+| logic areas | col_logic 20 x 280 um (2993 um2 of cells); coef_gen 60.4 x 60.4 um, one an array (CI run's flow bench) | routed |
+
+Ranges in brackets are over the corners or samples that the row names.
+
+### Main curves
+
+Each curve comes from a run at tt made by `make datasheet-plots` on 2026-12-21; doc/plots.md names the run of
+each and checks each against the figure its bench printed.
+
+![SNDR against input level](sndr_level.png)
+
+SNDR against input level (model, tt). Above about -20 dBFS the SNDR follows the level; at -3 dBFS it reads
+70.1 dB. Below about -50 dBFS it falls away: a small, slow sine never moves the first-order loop's
+mid-scale limit cycle by a whole step within its half period. An ideal integrator does the same (doc/plots.md).
+A pixel row is a DC level, for which the DC word error below is the figure that serves a camera.
+
+![output spectrum](spectrum.png)
+
+The bitstream's spectrum at -3 dBFS (model, tt; 2^18 cycles, Blackman-Harris window): first-order noise
+shaping, 20 dB a decade, and the 19.53 kHz band edge.
+
+![word error against DC level](word_error.png)
+
+Word error against DC level through the model and the decimator (`make sweep64`, model with typical
+parameters): the first-order loop's pattern error peaks near simple fractions of the span (64 LSB near 1/2,
+62 LSB near full scale with the typical noise) and stays within 12 LSB elsewhere; a 4096-level sweep (`make
+sweep-fine`) finds 118 LSB within 1/500 of the span's ends. The transistor column reads within
+3.3-54.4 LSB at 0.618 of the span at the five corners and within 110.2 LSB at three levels at tt
+(extracted). Mismatch adds a per-column offset (sigma 143-155 LSB at ss_cold and ff_hot, 8 samples; make
+mismatch, extracted) that the planned per-column trim removes.
+
+![settling step](settle.png)
+
+The integrator's full-scale phi2 step at tt (extracted): within 0.1% of 0.35 V 35.4 ns after phi2 rises
+(settle bench).
+
+![loop gain and phase](loop_gain.png)
+
+Loop gain and phase of the OTA's differential loop and of its common-mode loop at tt (schematic, stb bench):
+the differential loop crosses 0 dB at 46 MHz in phi2 with 73 degrees of margin, the common-mode loop at
+15.5 MHz with 69 degrees.
+
+![supply current](power.png)
+
+Analog supply current of one column through power-down, wake-up and running at tt (extracted, wake bench):
+about 1 nA in power-down, 44.4 uA running; the first valid bit 1.32 us after PD falls.
+
+![the drawn integrator core](integrator_layout.png)
+
+The integrator core, 20.00 x 136.35 um (layout/integrator.tcl, Magic).
+
+## The logic
+
+| block | die | cells | of which registers | worst setup / hold slack | run |
+|---|---|---|---|---|---|
+| col_logic | 20 x 280 um | 332 | 42 | 1.842 / 0.103 ns | CI run's flow bench; cells from `make flow` (routed) |
+| coef_gen (one an array) | 60.4 x 60.4 um | 196 | 23 | 3.382 / 0.108 ns | CI run's flow bench; cells from `make flow` (routed) |
+
+Timed at ss_n40C_1v60 and ss_100C_1v60 (slow) and ff_n40C_1v95 (fast) with a 5% derate, for an array of
+1000 columns with +/-10 ns of CLK skew between coef_gen and a far column (doc/flow.md).
+
+## What is not covered
+
+- The bias cell, phase generator and comparator are not drawn; their wires are estimates.
+- Noise comes from .noise, not from a periodic noise analysis (ngspice has none): an estimate.
+- The model leaves out slewing, signal-dependent charge injection and the column's 0.2% gain excess seen on
+  transistors (doc/model.md).
+- The per-column offset (sigma about 150 LSB, 1.6 mV at the input) is untrimmed; the trim and the column
+  multiplexer for shared pixels come later.
+- The full array (1000 columns, the CLK spine, the shared references) is not simulated; the flow's
+  constraints carry its budget.
