@@ -103,7 +103,7 @@ n = 511.
 | temperature | -40 C | 27 C | 105 C | |
 | CLK | | 10 MHz | | 50% duty, 1 ns edges |
 | VMAX / VMIN | | 1.25 / 0.55 V | | benches drive each through 100 Ohm with 1 pF |
-| IBIAS | | 2 uA | | from a PMOS mirror on VDDA |
+| IBIAS | | 2 uA | | benches: from a kit PMOS mirror on a supply at the corner's VDD |
 | VIN | VMIN | | VMAX | a row 100 mV beyond VMAX recovers in the next row |
 | column line | | 1.5 pF | | benches: a 5 V nfet source follower on a 3.3 V pixel supply |
 
