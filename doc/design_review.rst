@@ -96,7 +96,7 @@ it. Where a figure comes from:
      - benches/inc/noise_refer.inc refers the differential summing-node noise at the end of phi2, halved,
        with kT/Cs beside it; benches/noise_known.sp, a case with a hand-computed answer (``make
        noise-known``); ``make noise`` at every corner
-     - the known case within -0.9% to -1.6% of its hand value at five corners (make noise-known); total per sample 0.43-0.63 mV over the five corners, 0.52 mV at tt, where the old rule gave 2.2 mV (make noise, schematic)
+     - the known case within -0.9% to -1.6% of its hand value at five corners (make noise-known); total per sample 0.43-0.63 mV over the five corners, 0.52 mV at tt, where the old rule gave 2.2 mV (make noise, schematic); the model takes total_in_mv at each corner from this bench (bench model, CI run of 50a762a)
    * - T2
      - whole-column words depended on the solver's time grid
      - benches/inc/solver.inc (gear, reltol 5e-4, klu, xtrtol 7), included by every whole-column bench;

@@ -61,53 +61,32 @@ bottom of the ripple (cmp bench, make crossings, schematic), with no wrong decis
 
 ## Results
 
-Made by the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 86c3422 with an empty HOME, exit 0
-(later commits change only documents, comments, a row's reason text, signoff/pending, and the decoders'
-shared interpolation and test runner, which print the same figures on that run's tables). Its `signoff run
-signoff/altcolsd.toml` ended SIGNOFF OPEN: of its 26 rows 20 met and the other 6 stand on the pending list
-(the parts not built yet); signoff/integrator.toml and signoff/crossings.toml ended SIGNOFF PASS. Where a figure comes from: **extracted** means that the
-integrator core (OTA, CMFB, switches, capacitors) is the extraction of the drawn core (capacitance only) while
-the bias cell, phase generator and comparator are schematic; signoff's own report calls such a run "schematic",
-since those three cells have no layout. **schematic** means the benches that hold no integrator (the OTA and
-CMFB alone, the bias cell). The range in brackets is over the corners or samples the row names.
+The CI run of 2026-12-21 on commit 50a762a (`.ci/run` on a clean clone with an empty HOME): exit 0 in 5834 s
+(97 minutes) and 522 CPU-minutes on 8 cores, with a second whole sign-off run (the release run below) on the
+same machine for its last hour. `signoff run` ended SIGNOFF PASS on all three configurations:
+signoff/altcolsd.toml (26 of 26 rows met, 3 planted faults caught), signoff/integrator.toml (DRC, LVS,
+extraction and settling on the drawn core, its layout fault caught) and signoff/crossings.toml. Every row's
+figure, its run and where it comes from are in the datasheet (doc/datasheet.md). The main ones:
 
-| row | limit | figure | worst, CI run | where | from |
-|---|---|---|---|---|---|
-| settle | <= 45 ns | settle.t_settle_ns | 40.3 ns at ss_hot (24.8-40.3) | all five | extracted |
-| pm_ota | >= 55 deg | stb.pm_dm_deg (lower of phi1, phi2) | 69.1 deg at ff_cold (69.1-75.0) | all five | schematic |
-| pm_cmfb | >= 55 deg | stb.pm_cm_deg (lower of phi1, phi2) | 62.2 deg at ff_cold (62.2-74.0) | all five | schematic |
-| psrr | >= 50 dB, 20 mismatch samples | psrr.psrr_db | 54.7 dB, sample 16 (54.7-93.6) | tt | schematic |
-| wake | <= 2 us | wake.t_wake_us | 1.323 us at ss_cold (1.320-1.323) | all five | extracted |
-| i_active | <= 120 uA | power.i_active_ua | 44.4 uA (I(VDDA) 42.4 + I(IBIAS) 2.0; the pixel's 10.1 apart) | tt | extracted |
-| i_pd | <= 2 uA | pd.i_pd_ua | 0.041 uA (VDDA 0.036 + IBIAS 0.005) | ff_hot | extracted |
-| conversion | <= 256 LSB | column.word_err_lsb | 54.4 LSB at tt (3.3-54.4) | all five | extracted |
-| conversion_rows | <= 256 LSB | rows.word_err_lsb | 110.2 LSB (0.038, 0.382, 0.962 of the span: 2512 vs 2622.2, 25001 vs 25084.4, 62933 vs 62944.6) | tt | extracted |
-| startup | <= 2 us | startup.t_bias_us (worse of a 10 us ramp and a 10 ns edge) | 0.389 us at ff_hot (0.344-0.389) | all five | schematic |
-| core_width | <= 20 um | integrator.width_um | 20.00 um (signoff/integrator.toml) | layout | drawn |
-| core_area (stretch) | printed | integrator.area_um2 | 2727.1 um2 | layout | drawn |
-| dec_reset | 0 bits | dec_reset.unknown_outputs | 0 | logic, Icarus | RTL |
-| overrange_recovery (project row) | <= 256 LSB | overrange.word_err_lsb | 5.9 LSB (row 1 100 mV above VMAX drove the integrator to 1.74 V differential) | tt | extracted |
-| headroom_mismatch (project row) | >= 0 V, 20 samples | headroom.headroom_min_v | 0.080 V at ss_cold (CM error up to 97 mV) | ss_hot, ss_cold, ff_hot, ff_cold | schematic |
-| dac_overlap (project row) | <= 0 ns | column.dac_overlap_ns | 0 ns | all five | extracted |
-| bit_edges_column, _wake (project rows) | <= 0 | stray BIT edges | 0 | all five | extracted |
-| bit_edges_rows, _power, _overrange (project rows) | <= 0 | stray BIT edges | 0 | tt | extracted |
-| headroom_crossings (signoff/crossings.toml) | >= 0 V | headroom.headroom_min_v | 0.078 V at ff, 105 C, 1.62 V | three crossings | schematic |
-| settle (signoff/integrator.toml) | <= 45 ns | settle.t_settle_ns | 40.3 ns at ss_hot | all five | extracted |
-| sndr; stretch sndr_stretch, ripple_loss | >= 60 dB | model.* | not built: the model comes next (pending) | | |
-| agree | <= 2 counts | agree.count_err | not built: needs the model (pending) | | |
-| dec_bench | 0 words | dec_tb.failures | not built: needs the model (pending) | | |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | flow.* | not built: the OpenROAD flow comes next (pending) | | |
+| row | limit | worst figure | from |
+|---|---|---|---|
+| settle | <= 45 ns | 40.3 ns at ss_hot | extracted |
+| pm_ota, pm_cmfb | >= 55 deg | 69.1, 62.2 deg at ff_cold | schematic |
+| psrr | >= 50 dB | 54.7 dB, worst of 20 mismatch samples | schematic |
+| wake | <= 2 us | 1.323 us at ss_cold | extracted |
+| i_active, i_pd | <= 120 uA, <= 2 uA | 44.4 uA, 0.041 uA | extracted |
+| sndr (-3 dBFS, OSR 256) | >= 60 dB (stretch 66) | 69.6 dB at ff_hot (69.6-71.1) | model |
+| conversion, conversion_rows | <= 256 LSB | 54.4 LSB, 110.2 LSB at tt | extracted |
+| agree | <= 2 counts | 1 count at every corner | extracted against model |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, 0 | 1.842 ns, 0.103 ns, 0 | routed |
 
-Planted faults, each caught in the CI run: tests/faults/ota_pair_bulk_on_tail.patch (the OTA's input pair's
-bulk on its tail; pm_cmfb fails) and tests/faults/fold_sink_via.patch (a missing via on four fold-sink
-drains; LVS fails in signoff/integrator.toml).
+Planted faults, each caught: tests/faults/ota_pair_bulk_on_tail.patch (pm_cmfb fails),
+tests/faults/ota_cascode_gate_on_ib.patch (the OTA's gain in the model's block run collapses; sndr fails),
+tests/faults/bit_on_rise.patch (BIT registered on CLK rise; dec_bench fails) and tests/faults/fold_sink_via.patch
+(LVS fails in signoff/integrator.toml).
 
-Other figures (make targets, kept in Recorded runs of the make targets): input-referred noise per sample
-0.43-0.63 mV rms over the five corners, 0.52 mV at tt (an estimate from .noise, schematic); the whole
-column under mismatch, 8 samples at ss_cold and ff_hot: offset sigma 143-155 LSB (about 1.6 mV at the
-input, before trim), the error of the difference of two words 59-77 LSB; R_on of the VIN switch 16.7 kOhm
-worst at ss_cold (tau 0.33 ns); the crossings of the corners: headroom 0.015 V or more, phase margins 66 deg
-or more, settle 41.3 ns or less, comparator 3.43 ns or less.
+`signoff run signoff/altcolsd.toml --release`, on a second clean clone of the same commit with 4 cores, is
+recorded in doc/runs.md (Release run).
 
 ## The drawn core
 
@@ -145,12 +124,12 @@ in signoff/pending the last line is SIGNOFF OPEN, and that is not a sign-off.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on each configuration in
 signoff/ (altcolsd, crossings, integrator), prints signoff/pending, its wall time and its CPU time (the sum
-over every process it ran). The CI run of 2026-12-21 on 8 cores
-took 4579 s (76 minutes) and 254 CPU-minutes, with up to seven other simulations of the project's make
-targets on the same machine for its first hour. That is over the 200 CPU-minutes CI must keep to, and at that CPU
-time a 2-core machine would need about 127 minutes (an estimate), over the two hours CI gets: the item stands in signoff/pending
-(ci_cpu_time) with what was tried. The whole-column runs are almost all of it, one row of the running column
-taking 18 to 37 CPU-minutes on the extraction; the three-row bench alone sets the wall time.
+over every process it ran). The CI run of 2026-12-21 on commit 50a762a took 522 CPU-minutes and 97 minutes on
+8 cores. That is over the 200 CPU-minutes CI must keep to and over its 30-minute aim, and at that CPU time a
+2-core machine would need about 260 minutes (an estimate), over the two hours CI gets: the item stands in
+signoff/pending (ci_cpu_time) with what was tried. Transistor runs of the running modulator are almost all of
+it: one row of the whole column takes 18 to 37 CPU-minutes on the extraction and the agreement bench's 768
+cycles 27 to 48; the locked rows ask for ten rows of the column and the agreement at five corners.
 
 Other make targets (their runs are kept in Recorded runs of the make targets): `column` (one row), `r3` (the headroom bench over 20
 mismatch samples at tt), `crossings` (each block's shortest bench at the crossings of the corners),

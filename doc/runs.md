@@ -218,3 +218,13 @@ after a first row at each level; without noise and with 0.525 mV rms per sample 
 - `make sweep-fine` (4096 levels at (i + 1/2)/4096): worst 118 LSB at 0.998 and 117 LSB at 0.002, with and without
   noise; 56 LSB near 1/2, 38-39 near 1/3 and 2/3, 24-28 near 1/5, 1/4 and 3/4, 8 or less near 0.382 and 0.618;
   6.8 LSB rms (7.3 with noise).
+
+## Release run
+
+`signoff run signoff/altcolsd.toml --release -j 4` on a clean clone of commit 50a762a (after `make test`),
+started on 2026-12-21 at 13:20 beside the CI run of the same commit. It had not finished at 15:15, when this
+record was written, so it gave no verdict: its lock check had passed; settle, stb, psrr, wake, power, pd,
+startup, column at the five corners, model at the five corners and the agreement at tt and ss_hot had run; the
+three-row bench (69 CPU-minutes so far), the agreement at ss_cold, ff_hot and ff_cold, the over-range bench
+and the planted faults were still to come. With four cores it needs about three hours. The verdict of
+`--release` is not recorded.
