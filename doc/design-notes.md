@@ -276,6 +276,16 @@ corner named) unless a note says otherwise.
    33 of the first 117 decisions differed from the run at the project's solver settings, in clusters of
    ones that a first-order loop at 0.146 of the span does not make: the held latch flipped again (review T2).
    Not used.
+7. tools/ones.py found no column v(bit) in the agreement deck's table. Cause: wrdata with wr_vecnames writes the
+   names as saved (BIT, VIN, VDDA), not v(bit); the tests' tables had v(...) headers. Fix: it asks for bit, vin
+   and vdda, which words.column matches with or without v( ).
+8. A `signoff run --only faults` to try the new planted fault began the whole specification again at every
+   corner (its clean run), hours of whole-column simulation. Cause: with --only the faults check has no clean
+   results of the run to compare with. Fix: stopped; the fault was tried by hand on a patched copy at three
+   corners (doc/runs.md), and CI's whole run judged all of them.
+9. The first SNDR-against-level sweep for the datasheet failed at once: vvp could not open its image. Cause: a
+   relative run folder handed to the model bench's run_model, which runs vvp from inside the level's folder.
+   Fix: the folder is made absolute, and a failed level cancels the levels not yet started.
 
 ## logic through the OpenROAD flow (flow/)
 
