@@ -19,7 +19,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -27,21 +26,21 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import modelbench  # noqa: E402
 import sndr  # noqa: E402
 import words  # noqa: E402
 from words import DecodeError  # noqa: E402
 
-FS = 10e6                        # modulator clock (Hz)
-NBITS, KSIG = 262144, 27         # the model's sine record: 2^18 cycles, the tone on bin 27 (1030 Hz)
-BAND = FS / (2 * 256)            # band edge at OSR 256: 19531.25 Hz
+# the model bench's record: 10 MHz, 2^18 cycles, the tone on bin 27 (1030 Hz), band edge 19.53 kHz at OSR 256,
+# and the testbed's VDDA ripple amplitude, as its sndr_db takes them
+FS, NBITS, KSIG, BAND, RIPPLE = modelbench.FS, modelbench.NBITS, modelbench.KSIG, modelbench.BAND, modelbench.RIPPLE
 LEVELS_DBFS = [-80, -75, -70, -65, -60, -55, -50, -45, -40, -35, -30, -25, -20, -15, -10, -5, -3, 0]
 SNDR_LIMIT_DB = 60.0             # the specification's SNDR at -3 dBFS
-RIPPLE = 0.025                   # the testbed's VDDA ripple amplitude (V), as the model bench's sndr_db
 SETTLE_TOL = 0.001 * 0.35        # 0.1% of the full-scale step at g = 1/4, as benches/settle.sp
 SETTLE_END = 0.2e-9              # settle.sp reads the end of phi2 0.2 ns before P2 falls
 BIT_VALID = 8e-9                 # BIT is valid 8 ns after phi1 rises (the ports table's BIT timing)
 MODEL_KEYS = ("A0", "A1", "EPS", "VOS", "VN", "PSR", "VCMP", "VCLIP", "SEED")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = modelbench.FIGURE   # a "name = number" line, as the command benches read them
 
 
 # ---- reading runs
@@ -119,7 +118,6 @@ def level_name(dbfs):
 
 def sndr_sweep(log, run_dir, jobs=1):
     """Runs the model (as the model bench does, with its ripple) at every level of LEVELS_DBFS; [(dbfs, sndr_db)]."""
-    import modelbench  # the model bench's own build, run and SNDR, so the settings can't part
     params = model_parameters(log)
     run_dir = os.path.abspath(run_dir)     # the model runs in each level's folder
 
