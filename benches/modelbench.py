@@ -18,10 +18,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import ones  # noqa: E402
+from deckrun import BenchError, env, need, simulate  # noqa: E402
+from probe import ProbeError, probe_text  # noqa: E402
 from words import DecodeError, read_table  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*error\s*:|.*fatal error", re.IGNORECASE)   # ngspice's "Error: ..." and "ERROR: fatal error"
 MODEL = ["model/modulator_model.sv", "model/tb_model.sv"]
 FS, NBITS, KSIG, BAND = 10e6, 262144, 27, 10e6 / (2 * 256)   # 10 MHz, 2^18 cycles, 1030 Hz, 19.53 kHz
 RIPPLE = 0.025                                                # the testbed's VDDA ripple amplitude (V)
@@ -29,96 +29,20 @@ AGREE_STARTS = [20, 282, 544]                                 # as benches/agree
 CMP_STEP_V = 1e-4    # the smallest differential input that benches/cmp.sp must resolve (+/-50 uV on each side)
 
 
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run this through signoff")
-    return value
-
-
-def subckts(path):
-    with open(path) as stream:
-        return {line.split()[1].lower() for line in stream if line.lower().startswith(".subckt")}
-
-
-def inline(path, drop, seen=()):
-    """The deck's lines with its .include files read in, .lib lines left out (the header has the models) and the
-    .subckt blocks of cells that the netlist defines left out (its copy is the one simulated)."""
-    if path in seen:
-        raise BenchError(f"{path} includes itself")
-    out, skipping = [], False
-    with open(path) as stream:
-        lines = stream.read().split("\n")
-    for line in lines:
-        words = line.split()
-        key = words[0].lower() if words else ""
-        if skipping:
-            skipping = key != ".ends"
-            continue
-        if key == ".subckt" and words[1].lower() in drop:
-            skipping = True
-        elif key == ".lib":
-            continue
-        elif key == ".include":
-            name = words[1].strip("'\"")
-            out += inline(os.path.normpath(os.path.join(os.path.dirname(path), name)), drop, seen + (path,))
-        elif key != ".end":
-            out.append(line)
-    return out
-
-
-def simulate(deck, folder, header, netlist, deck_sets=()):
-    """Run a project deck at the corner in folder; {name: value} of every 'name = number' line it prints.
-    deck_sets: the header's parameters that the deck's own .param lines set instead."""
-    os.makedirs(folder, exist_ok=True)
-    with open(header) as stream:
-        head = stream.read().split("\n")
-    body = inline(os.path.join(ROOT, deck), subckts(netlist))
-    # the corner's parameters again at the end, so that a deck's own .param vdd=1.8 can't stand (as signoff does)
-    tail = [line for line in head if line.lower().startswith(".param")
-            and not any(line.lower().startswith(f".param {name}=") for name in deck_sets)]
-    text = [f"* {deck} at {os.environ.get('SIGNOFF_CORNER', '?')}"] + head + [f".include {netlist}"] + body[1:]
-    run = os.path.join(folder, "run.sp")
-    with open(run, "w") as stream:
-        stream.write("\n".join(text + tail + [".end", ""]))
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        code = subprocess.run(["ngspice", "-b", run], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(os.path.join(folder, "run.log")) as stream:
-        printed = stream.read().split("\n")
-    errors = [line for line in printed if ERROR.match(line)]
-    if code != 0 or errors:
-        raise BenchError(f"{deck}: ngspice exit {code}; {'; '.join(errors[:3])} (see {folder}/run.log)")
-    figures = {}
-    for line in printed:
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1).lower()] = float(m.group(2))
-    return figures
-
-
-def need(figures, name, deck):
-    if name not in figures:
-        raise BenchError(f"{deck} printed no {name}")
-    return figures[name]
-
-
 def block_parameters(work, header, netlist):
     """The model's parameters from the block decks at this corner, each with the deck that gives it."""
     p = {}
-    dc = simulate("benches/ota_dc.sp", os.path.join(work, "ota_dc"), header, netlist)
+    # the drawn core with its OTA's outputs and summing nodes brought out, for the open-loop decks (review U2)
+    with open(netlist) as stream:
+        core = probe_text(stream.read())
+    dc = simulate("benches/ota_dc.sp", os.path.join(work, "ota_dc"), header, netlist, extra=core)
     p["A0"] = need(dc, "a0", "ota_dc")
     p["A1"] = need(dc, "a1", "ota_dc")
     p["VCLIP"] = need(dc, "vclip_v", "ota_dc")
     p["VOS"] = 1e-3 * need(dc, "vos_mv", "ota_dc")
     settle = simulate("benches/settle.sp", os.path.join(work, "settle"), header, netlist)
     p["EPS"] = 1e-6 * need(settle, "residual_ppm", "settle")
-    noise = simulate("benches/noise.sp", os.path.join(work, "noise"), header, netlist)
+    noise = simulate("benches/noise.sp", os.path.join(work, "noise"), header, netlist, extra=core)
     p["VN"] = 1e-3 * need(noise, "total_in_mv", "noise")
     # psrr.sp draws mismatch (mc_mm_switch=1, the header's fixed seed): without it the differential circuit has no
     # path from VDDA to OUTP - OUTN at all, and a column's ripple path is its mismatch
@@ -196,7 +120,7 @@ def main(argv):
                 print(f"ones_transistors_{k} = {n}")
                 print(f"ones_model_{k} = {nm}")
             print(f"count_err = {ones.worst_difference([n for n, _ in counted], model)}")
-    except (BenchError, DecodeError, OSError, subprocess.CalledProcessError) as error:
+    except (BenchError, DecodeError, ProbeError, OSError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

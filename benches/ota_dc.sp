@@ -1,4 +1,4 @@
-* ota_dc: the OTA's DC gain, offset and output swing for the modulator model
+* ota_dc: the drawn core's OTA, DC gain, offset and output swing for the modulator model
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * vsw: the differential output that the bench servo holds; the model takes the gain at 0 and at the integrator's
@@ -15,26 +15,24 @@ vpix vpix 0 3.3
 vpg pg 0 2.3
 xmpix vpix pg icol 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 vpd pd 0 0
-* the ota and its cmfb biased from the bias cell (IB_OTA, IB_CMFB, VCMO), as in the column (review T3)
+* the bias cell (IB_OTA, IB_CMFB, VCMO), as in the column (review T3)
 xbias vdda 0 pd ibias icol vcmo ib_ota ib_cmfb bias
-xota vdda 0 inp inn outp outn cmc ib_ota ota
-xcmfb vdda 0 outp outn vcmo cmc ib_cmfb cmfb
+* Design review U2: the drawn core itself (integrator_probe, tools/probe.py: the integrator cell as signoff simulates
+* it, its summing nodes brought out), held in phi1 (P1, P1D, P1H on: Cs's right plates on vcmi, off the summing
+* nodes; P2 and RST off), its OTA's outputs joined to the output nets as in the cell
+vg1 g1 0 {vdd}
+xint vdda 0 icol vmax vmin g1 g1 0 0 g1 0 0 0 0 ib_ota ib_cmfb vcmo outp outn outp outn inp inn integrator_probe
+vvmax vmax 0 1.25
 * inputs at vcmi = VMIN through 1 kOhm each (the switches' order of resistance); a bench servo (ideal,
 * outside the macro) sets the differential input so that OUTP - OUTN = vsgn * vsw
 vvmin vmin 0 0.55
 bvd ip0 vmin V = 100*({vsw - vback} - (v(outp) - v(outn)))
 rip ip0 inp 1k
 rin vmin inn 1k
-* loads: Cc (2 units a side), the comparator's input pair and the wire estimate on each output
-xcc1 outp 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc2 outp 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc3 outn 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc4 outn 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcpp vdda outp ctl 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpn vdda outn ctl 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctl ctl 0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwp outp 0 10f
-cwn outn 0 10f
+* the comparator on the outputs, in reset (its clock low)
+xcmp vdda 0 outp outn 0 pd q qb comparator
+cq q 0 5f
+cqb qb 0 5f
 .control
 set noaskquit
 * every vector kept across the operating points is made before the first one, so it lives in the const plot

@@ -1,85 +1,59 @@
-* psrr: differential supply rejection at 10 kHz, integrator hold configuration
+* psrr: differential supply rejection at 10 kHz, the drawn integrator in hold
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* judged over fixed-seed mismatch samples: the kit's mismatch models on
+* judged over fixed-seed mismatch samples: the kit's mismatch models on (signoff's nominal runs set it off)
 .param mc_mm_switch=1
 
-* 1 V ac on VDDA; psrr_db = -20 log10(|v(outp) - v(outn)| / |v(vdda)|) at 10 kHz
-vdda vdda 0 dc {vdd} ac 1
-vvmin vmin 0 0.55
+* Design review U1: the integrator core as drawn (the cell integrator, which signoff simulates as its layout's
+* extraction) held in phi1, so that the layout's couplings from the supply and bias tracks into the summing nodes
+* are in the figure. A held integrator has no DC path at its summing nodes, so this is a transient: RST clears
+* the integrator as in operation, then 10 mV of 10 kHz ripple rides on VDDA for two whole periods.
+* psrr_db = 20 log10(ripple on VDDA / ripple on OUTP - OUTN) at 10 kHz, each read from its time derivative
+* (below), so that the held outputs' slow drift (junction leakage at the summing nodes) does not count as ripple
+vsup vsup 0 dc {vdd} sin({vdd} 10m 10k 10u 0 0)
+rsup vsup VDDA 0.5
+* the references and the column line from quiet bench sources through 100 Ohm and 1 pF, as in the testbed
+vmaxs vmaxs 0 1.25
+rmax vmaxs VMAX 100
+cmax VMAX 0 1p
+vmins vmins 0 0.55
+rmin vmins VMIN 100
+cmin VMIN 0 1p
+vins vins 0 0.9
+rin vins VIN 100
+cin VIN 0 1.5p
 vpd pd 0 0
-* the bias cell from the same supply, so the ripple reaches IB_OTA, IB_CMFB and VCMO as in the column
-* (design review T3); its IBIAS pin takes 2 uA from a kit PMOS mirror on the bench's own quiet supply,
-* its ICOL pin sinks the column load from a 0.9 V bench source
+* IBIAS: 2 uA from a kit PMOS mirror on the bench's own quiet supply (a chip's bias generator)
 vbg vbg 0 {vdd}
 iref bref 0 2u
 xbr bref bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xbo ibias bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-vicol icol 0 0.9
-xbias vdda 0 pd ibias icol vcmo ibo ibc bias
-
-xdut vdda 0 inp inn outp outn cmc ibo ota
-xcm vdda 0 outp outn vcmo cmc ibc cmfb
-
-* hold (phi1): Ci alone from each output to the opposite summing node, 4 units a side (separate
-* instances: each draws its own mismatch); Cc, 2 units from each output to VSS
-xci1 outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci2 outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci3 outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci4 outp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci5 outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci6 outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci7 outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci8 outn inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc1 outp 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc2 outp 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc3 outn 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc4 outn 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* Cs: left plates sampling vmin, right plates on vcmi through on switches, off from the summing nodes
-xcsu lu ru sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcsl ll rl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xslu vmin vdda lu 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsll vmin vdda ll 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscu ru vdda vmin 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscl rl vdda vmin 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssu ru 0 inn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssl rl 0 inp 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reset switches, off
-xrsp inp 0 vmin 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsn inn 0 vmin 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrso outp 0 outn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DC point, bench only: each summing node has 20 GOhm to vcmi and 20 GOhm across its Ci in series with
-* the charge Ci holds in operation (VCMO - vcmi, from the bias cell's VCMO), so that with mismatch the
-* differential output sits at about twice the input offset and the input CM near vcmi; 10 GOhm in
-* parallel is 40 times Ci's impedance at 10 kHz, so the held loop is Ci's
-rgp inp vmin 20g
-rgn inn vmin 20g
-rfp inn lfp 20g
-efp outp lfp vcmo vmin 1
-rfn inp lfn 20g
-efn outn lfn vcmo vmin 1
-* loads: the comparator's input pair (its gates on the outputs) and the wire estimate
-xcpp vdda outp ctl 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpn vdda outn ctl 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctl ctl 0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwp outp 0 10f
-cwn outn 0 10f
-
+xbo IBIAS bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* the bias cell on the same VDDA, so that the ripple reaches IB_OTA, IB_CMFB and VCMO as in the column (review T3);
+* its ICOL pin is the column line's 10 uA load
+xbias VDDA 0 pd IBIAS VIN VCMO IB_OTA IB_CMFB bias
+* hold (phi1, BIT = 1): P1, P1D and P1H high at VDDA, as the phase generator's inverters on VDDA drive them
+* (ripple and all); P2, P2D, P2H, P2L and P1L low. RST high for the first 3 us (the bias is up in 0.4 us), then low
+vrst rst 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+xdut VDDA 0 VIN VMAX VMIN VDDA VDDA 0 0 VDDA 0 0 0 rst IB_OTA IB_CMFB VCMO OUTP OUTN integrator
+* the comparator as the integrator's load, clocked by phi1 as in the column (held in its decision)
+xcmp VDDA 0 OUTP OUTN VDDA pd Q QB comparator
+cq Q 0 5f
+cqb QB 0 5f
+.options method=gear reltol=1e-4
+.tran 0.1u 212u 0 0.2u
 .control
-set noaskquit
-op
-let op_vcm_out_v = (v(outp) + v(outn))/2
-let op_vdiff_out_mv = 1000*(v(outp) - v(outn))
-let op_vcm_in_v = (v(inp) + v(inn))/2
-let op_vcmo_v = v(vcmo)
-echo "op_vcm_out_v = $&op_vcm_out_v"
-echo "op_vdiff_out_mv = $&op_vdiff_out_mv"
-echo "op_vcm_in_v = $&op_vcm_in_v"
-echo "op_vcmo_v = $&op_vcmo_v"
-ac lin 1 10k 10k
-let psrr_db = -db((v(outp) - v(outn))/v(vdda))
-let psrr_cm_db = -db((v(outp) + v(outn))/2/v(vdda))
-echo "psrr_db = $&psrr_db"
-echo "psrr_cm_db = $&psrr_cm_db"
+save VDDA OUTP OUTN VCMO
+run
+let vdiff_mv = 1000*(v(outp) - v(outn))
+let vcm_out = (v(outp) + v(outn))/2
+meas tran op_vcm_out_v avg vcm_out from=3e-6 to=5e-6
+meas tran op_vdiff_out_mv avg vdiff_mv from=3e-6 to=5e-6
+meas tran op_vcmo_v avg v(vcmo) from=3e-6 to=5e-6
+* the held outputs' drift over the two periods, differential (for the record: leakage at the summing nodes)
+meas tran vd_start find vdiff_mv at=10e-6
+meas tran vd_end find vdiff_mv at=210e-6
+let drift_mv = vd_end - vd_start
+echo "drift_mv = $&drift_mv"
 .endc
+.include inc/psrr_measure.inc
 .end

@@ -1,12 +1,18 @@
-* stb: loop gain of the ota's differential loop and of the cmfb loop (Tian's double injection)
+* stb: loop gains of the drawn core's differential and common-mode loops (Tian's double injection)
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * two .ac runs: voltage injection (kv=1) and current injection (ki=1)
 .param kv=1 ki=0
 
 vdda vdda 0 {vdd}
-vvmin vmin 0 0.55
-* each copy's ICOL pin sinks the column load from a 0.9 V bench source
+* the references from bench sources through 100 Ohm and 1 pF, as in the testbed
+vvmin vmins 0 0.55
+rvmin vmins vmin 100
+cvmin vmin 0 1p
+vvmax vmaxs 0 1.25
+rvmax vmaxs vmax 100
+cvmax vmax 0 1p
+* each copy's ICOL pin sinks the column load from a 0.9 V bench source, the column line on VIN
 vicol icol 0 0.9
 vpd pd 0 0
 
@@ -15,71 +21,43 @@ vbg vbg 0 {vdd}
 iref bref 0 2u
 xbr bref bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-.subckt loop vdda vss vmin vbg bref icol pd ph2=1 sg=180
+.subckt loop vdda vss vmin vmax vbg bref icol pd ph2=1 sg=180
 * each copy is biased by its own bias cell (IB_OTA, IB_CMFB and VCMO, as in the column; design review T3),
 * its IBIAS from the bench mirror
 xmbo ibias bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbias vdda vss pd ibias icol vcmo ibo ibc bias
-* switches are kit nfet_01v8_lvt W=1 L=0.15, on with the gate at vdd and off at 0 V
-vg2 g2 0 {vdd*ph2}
-vg1 g1 0 {vdd*(1-ph2)}
-xdut vdda vss inp inn op on cmc ibo ota
-xcm vdda vss lp ln vcmo cmc ibc cmfb
-* probes: o side = OTA pin, l side = loads. Each loop is broken at the OTA's outputs: a 0 V probe source
-* between the OTA pin (o) and the load node (l) that carries Ci, the cmfb gates, the comparator input and the
-* wire estimate, and a current source into l. One probe pair, in both halves: antiphase for the differential
-* (DM) loop, in phase for the common-mode (CM) loop
+* Design review U2: the drawn core itself (integrator_probe: the integrator cell, as signoff simulates it, with the
+* OTA's outputs split from the output nets and the summing nodes brought out by tools/probe.py). The phases are
+* held: phi2 (g2 high: P2, P2D and P2H on, Cs's right plates on the summing nodes, LU on VMAX, LL on VIN) or
+* phi1 (g1 high: P1, P1D and P1H on, the right plates on vcmi, only Ci on the summing nodes)
+vg2 g2 vss {vdd*ph2}
+vg1 g1 vss {vdd*(1-ph2)}
+xint vdda vss icol vmax vmin g1 g1 g2 g2 g1 vss g2 vss vss ibo ibc vcmo lp ln op on inp inn integrator_probe
+* probes: o side = the OTA's output devices, l side = the output net with all its loads (Ci, Cc, the CMFB's gates,
+* the reset switch and the layout's wiring, inside the cell; the comparator, outside). A 0 V probe source between
+* o and l, and a current source into l. One probe pair, in both halves: antiphase for the differential (DM) loop,
+* in phase for the common-mode (CM) loop
 vpp lp op dc 0 ac {kv}
 vpn ln on dc 0 ac {kv} {sg}
 ipp 0 lp dc 0 ac {ki}
 ipn 0 ln dc 0 ac {ki} {sg}
-* Ci, 4 units a side: OUTP to INN, OUTN to INP (top plate c0 on the output); Cc, 2 units from each output to VSS
-xci1 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci2 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci3 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci4 lp inn sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci5 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci6 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci7 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xci8 ln inp sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc1 lp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc2 lp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc3 ln vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcc4 ln vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* Cs, one unit a side, left plate lu/ll driven from vmin through a switch (on in both phases:
-* the reference in phi2, the input in phi1; both at the 0.55 V level here)
-xcsu lu ru sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcsl ll rl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xslu vmin vdda lu vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsll vmin vdda ll vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* right plates: to the summing node in phi2 (g2), to vcmi in phi1 (g1)
-xssu ru g2 inn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssl rl g2 inp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscu ru g1 vmin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscl rl g1 vmin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reset switches, off: summing nodes to vcmi, OUTP to OUTN
-xrsp inp vss vmin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsn inn vss vmin vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrso lp vss ln vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the comparator on the outputs, in reset (its clock low): precharged, as in phi2
+xcmp vdda vss lp ln vss pd q qb comparator
+cq q vss 5f
+cqb qb vss 5f
 * DC path of the summing nodes (bench only): 1 GOhm from each summing node to vcmi, over 5000 times
 * Ci's impedance at the loops' crossovers; the off switches alone (about 1e-12 S) are too weak
-* against the solver's gmin. The network has no mismatch here, so the outputs sit at the CMFB's level.
+* against the solver's gmin. With no mismatch the outputs sit at the CMFB's level.
 rgp inp vmin 1g
 rgn inn vmin 1g
-* comparator input pair (StrongARM in reset during phi2: drains precharged, tail off) and wire estimate
-xcpp vdda lp ctl vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpn vdda ln ctl vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctl ctl vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwp lp vss 10f
-cwn ln vss 10f
 .ends loop
 
-* four copies of the integrator network: phi2 (integrating: Cs's right plate on the summing node) and phi1
-* (hold: Cs's right plate on vcmi, only Ci on the summing node), each for DM and CM
-xdm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=180
-xcm2 vdda 0 vmin vbg bref icol pd loop ph2=1 sg=0
-xdm1 vdda 0 vmin vbg bref icol pd loop ph2=0 sg=180
-xcm1 vdda 0 vmin vbg bref icol pd loop ph2=0 sg=0
+* four copies of the integrator: phi2 (integrating: Cs's right plate on the summing node) and phi1 (hold: Cs's
+* right plate on vcmi, only Ci on the summing node), each for DM and CM
+xdm2 vdda 0 vmin vmax vbg bref icol pd loop ph2=1 sg=180
+xcm2 vdda 0 vmin vmax vbg bref icol pd loop ph2=1 sg=0
+xdm1 vdda 0 vmin vmax vbg bref icol pd loop ph2=0 sg=180
+xcm1 vdda 0 vmin vmax vbg bref icol pd loop ph2=0 sg=0
 
 .control
 set noaskquit

@@ -17,8 +17,14 @@ setplot noise2
 * Both sides: d(OUTP - OUTN) = (Cs / Ci) (v_n(inp) - v_n(inn)), while the signal moves it by
 * (2 Cs / Ci) VIN a cycle, so the input-referred error per sample is v_n(inp, inn) / 2, whatever Cs/Ci.
 let sum_v = onoise_total
-* the four phi2 switches' part: their sampled noise is phi2's kT/Cs, counted in ktc_in_mv
-let sw_v = sqrt(onoise_total.m.xslu.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xsll.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xssu.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xssl.msky130_fd_pr__nfet_01v8_lvt^2)
+* the Cs switches' part: their sampled noise is phi2's kT/Cs, counted in ktc_in_mv. The deck names their noise
+* vectors in the variable noise_switches (phi2.inc its four; tools/probe.py every switch on a Cs plate of the
+* drawn core); a missing name is an ngspice error, which voids the run
+let sw2 = 0
+foreach dev $noise_switches
+  let sw2 = sw2 + onoise_total.$dev^2
+end
+let sw_v = sqrt(sw2)
 if sum_v gt sw_v
   echo "the switches' part is below the whole"
 else

@@ -24,6 +24,10 @@ xslu vs vdda lu 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 xsll vmin vdda ll 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssu ru vdda inn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xssl rl vdda inp 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* their noise vectors, for the referral (noise_refer.inc)
+.control
+set noise_switches = ( m.xslu.msky130_fd_pr__nfet_01v8_lvt m.xsll.msky130_fd_pr__nfet_01v8_lvt m.xssu.msky130_fd_pr__nfet_01v8_lvt m.xssl.msky130_fd_pr__nfet_01v8_lvt )
+.endc
 * DC path of the summing nodes (bench only, noiseless): 1 GOhm to vcmi puts a pole near 2 kHz, far
 * below the 1 MHz where the referral starts; the off switches alone are weaker than the solver's gmin
 rgp inp vmin 1g noisy=0
