@@ -1,6 +1,6 @@
 * psrr: differential supply rejection at 10 kHz, the drawn integrator in hold
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * judged over fixed-seed mismatch samples: the kit's mismatch models on (signoff's nominal runs set it off)
 .param mc_mm_switch=1
 
