@@ -459,3 +459,43 @@ C {devices/lab_pin.sym} 1520 570 0 1 {name=l94 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l95 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l96 sig_type=std_logic lab=VDDA}
 T {MP4B: PMOS cascode, matched to MP4A} 1630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 760 0 0 {name=MDA
+L=1
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l97 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l98 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l100 sig_type=std_logic lab=VDDA}
+T {MDA: dummies of the input pair's row on fa, two fingers 6/1: gate and outer side on VDDA, always off; they end the row so that no finger of M1 or M2 sits at its edge (Layout notes)} 130 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 760 0 0 {name=MDB
+L=1
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 730 0 1 {name=l101 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l102 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1480 760 0 0 {name=l103 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 760 0 1 {name=l104 sig_type=std_logic lab=VDDA}
+T {MDB: dummies of the input pair's row on fb, as MDA} 1630 740 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ file mkdir $out
 #  cmfb: ms = MS2A+MS1A, MS1B+MS2B; mb0h = half of MB0 (W 4 nf 2); mnq = MN3+MN1 (drain X), MN2+MN4
 #        (drain CMC); mr = MR1, MR2
 #  ota:  mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
-#        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 (A B B A A B B A); mt1 = MT x4 + MB2 x2;
+#        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
 #        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1, A B B A); mp3 = MP3A/B (W 4.8 as 2 x 2.4);
 #        mpxy = MPX, MPY (cmfb); mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
 #  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
@@ -26,7 +26,7 @@ set SZ {
   mb6b          sky130_fd_pr__nfet_01v8       0.8   9    1
   mn1           sky130_fd_pr__nfet_01v8       4     3    4
   mb01          sky130_fd_pr__nfet_01v8       4     3    5
-  m12           sky130_fd_pr__pfet_01v8_lvt   6     1    8
+  m12           sky130_fd_pr__pfet_01v8_lvt   6     1    12
   mt1           sky130_fd_pr__pfet_01v8       4     2    6
   mt2           sky130_fd_pr__pfet_01v8       4     2    5
   mp2           sky130_fd_pr__pfet_01v8       2.1   2    4
@@ -80,7 +80,9 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
 }
 # (the tap diffusion keeps 0.3 um from the core's sides, so that its implant stays inside the 20 um)
+set y_taps {}
 proc hptap {y x1 x2} {
+    global y_taps; lappend y_taps $y
     ptap [expr {max($x1, 0.3)}] [expr {$y - 0.085}] [expr {min($x2, 19.7)}] [expr {$y + 0.085}]
     h m1 $y $x1 $x2 0.4
 }
@@ -498,26 +500,43 @@ ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
 set YNW [expr {$S + 0.63}]
 set S [expr {$YNW + 0.5}]
 hntap $S 0.2 19.8
-# PR1: input pair M1 (A, INP) / M2 (B, INN), one row A B B A A B B A with the tail between the fingers;
-# A gates joined over their top pads, B gates under their bottom pads, so the INP and INN bars mirror
-set yt [expr {$S + 0.6 + 0.49 + 6}]
+# PR1: input pair M1 (A, INP) / M2 (B, INN) with dummies (D), one row of 12 fingers D A B B A D D B A A B D:
+# dummies take both ends and the middle, each device has one finger beside an end dummy and one beside a middle
+# dummy, and the row turned by 180 degrees about its centre swaps A and B (common centroid). Contacts: VDDA 0 6
+# 12 (the dummies' outer sides), fa 1 5 9, tail 2 4 8 10, fb 3 7 11; the dummies' gates join their VDDA contacts
+# over both pads and go to both tap strips. INP joins the A gates over their top pads, INN the B gates under
+# their bottom pads; the tap strips lie 1.09 um from the diffusion on both sides, so that the two bars, like the
+# fa and fb lines (1.5 um from either edge, the tail between), are the same picture turned
+set yt [expr {$S + 1.09 + 6}]
 dev xm12 m12 10.0 $yt 1 1
 set y0 [expr {$yt - 6}]
-foreach k {1 3 5 7} {v1 [cx xm12 $k] [expr {$y0 + 0.7}]}
-h m2 [expr {$y0 + 0.7}] [cx xm12 1] [cx xm12 7]; v2 9.35 [expr {$y0 + 0.7}]
-set y_tail0 [expr {$y0 + 0.7}]
-foreach k {0 4 8} {v1 [cx xm12 $k] [expr {$y0 + 1.9}]}
-h m2 [expr {$y0 + 1.9}] [cx xm12 0] [cx xm12 8]; v2 6.71 [expr {$y0 + 1.9}]
-foreach k {2 6} {v1 [cx xm12 $k] [expr {$y0 + 3.1}]}
-h m2 [expr {$y0 + 3.1}] [cx xm12 2] 13.29; v2 13.29 [expr {$y0 + 3.1}]
-set y_fa1 [expr {$y0 + 1.9}]; set y_fb1 [expr {$y0 + 3.1}]
-foreach k {0 3 4 7} {v1 [gx xm12 $k] [padtop xm12]}
-h m2 [padtop xm12] $XJP [gx xm12 7]; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
-v m4 $XIP [expr {$y1 - 0.25}] [expr {[padtop xm12] + 0.2}] 0.3
-foreach k {1 2 5 6} {v1 [gx xm12 $k] [padbot xm12]}
-h m2 [padbot xm12] [gx xm12 1] $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
-v m4 $XIN [expr {$y1 - 0.25}] [expr {[padbot xm12] + 0.2}] 0.3
-set S [expr {$yt + 0.91}]; hntap $S 0.2 19.8
+set Sn [expr {$yt + 1.09}]
+foreach {k a b} {0 0 0 6 5 6 12 11 11} {
+    foreach y [list [padtop xm12] [padbot xm12]] {
+        set ys [expr {$y > $yt ? $Sn : $S}]
+        set yd [expr {$y > $yt ? $yt - 0.1 : $y0 + 0.1}]
+        rect m1 [expr {min([cx xm12 $k] - 0.115, [gx xm12 $a])}] [expr {min($y, $yd) - 0.115}] \
+            [expr {max([cx xm12 $k] + 0.115, [gx xm12 $b])}] [expr {max($y, $yd) + 0.115}]
+        v m1 [cx xm12 $k] $y $ys 0.23
+    }
+}
+foreach k {1 5 9} {v1 [cx xm12 $k] [expr {$y0 + 1.5}]}
+h m2 [expr {$y0 + 1.5}] [cx xm12 1] [cx xm12 9]; v2 6.71 [expr {$y0 + 1.5}]
+foreach k {2 4 8 10} {v1 [cx xm12 $k] [expr {$y0 + 3}]}
+h m2 [expr {$y0 + 3}] [cx xm12 2] [cx xm12 10]; v2 9.35 [expr {$y0 + 3}]
+set y_tail0 [expr {$y0 + 3}]
+foreach k {3 7 11} {v1 [cx xm12 $k] [expr {$y0 + 4.5}]}
+h m2 [expr {$y0 + 4.5}] [cx xm12 3] [cx xm12 11]; v2 13.29 [expr {$y0 + 4.5}]
+set y_fa1 [expr {$y0 + 1.5}]; set y_fb1 [expr {$y0 + 4.5}]
+foreach k {1 4 8 9} {v1 [gx xm12 $k] [padtop xm12]}
+h m2 [padtop xm12] $XJP [gx xm12 9]; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
+foreach k {2 3 7 10} {v1 [gx xm12 $k] [padbot xm12]}
+h m2 [padbot xm12] [gx xm12 2] $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
+# the summing-node trunks end level, INN's a little above its bar, so that both are the same length
+set y_in1 [expr {[padtop xm12] + 0.2}]
+v m4 $XIP [expr {$y1 - 0.25}] $y_in1 0.3
+v m4 $XIN [expr {$y1 - 0.25}] $y_in1 0.3
+set S $Sn; hntap $S 0.2 19.8
 # PR2, PR3: tail MT (8 fingers over two rows) with MB2 (vbp diode) in the first and MB5 (vcn) in the
 # second, all gates on vbp
 set yt [expr {$S + 0.6 + 4}]
@@ -618,6 +637,14 @@ v m3 17.5 $y_vbp0 $y_vcp1
 # output trunks above the array
 v m3 $XON $C0 $y_out1 0.38
 v m3 $XOP $C0 $y_out1 0.38
+# VSS shields in m3 under the summing-node trunks, from the first channel's INP/INN bus to the trunks' ends: the
+# trunks see VSS below them, not the n-wells, the VDDA rails or the bias tracks; tied to the switch rows' VSS
+# rails and the first NMOS tap strip (no m2 crosses there)
+rect m3 0.74 [expr {$yin0 - 0.23}] 1.05 [expr {$y_in1 + 0.5}]
+rect m3 18.95 [expr {$yin0 - 0.23}] 19.26 [expr {$y_in1 + 0.5}]
+foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lindex $y_taps 2]] {
+    v12 1.0 $y; v12 19.0 $y
+}
 
 # ---- VDDA spine (m4, x = 10): the switch rows' n-well rails, the MR gates and the PMOS region
 v m4 10.0 [expr {$T1 + 6.1}] $S 0.4
