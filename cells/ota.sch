@@ -499,3 +499,43 @@ C {devices/lab_pin.sym} 1520 790 0 1 {name=l102 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1480 760 0 0 {name=l103 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1520 760 0 1 {name=l104 sig_type=std_logic lab=VDDA}
 T {MDB: dummies of the input pair's row on fb, as MDA} 1630 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MDP2
+L=2
+W=4.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l105 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l106 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -20 920 0 0 {name=l107 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 920 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+T {MDP2: dummies of the MP2A/MP2B row, two fingers 2.1/2 wholly on VDDA; they end the row so that no finger of MP2A or MP2B sits at its edge (Layout notes)} 130 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 920 0 0 {name=MDP3
+L=1
+W=4.8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 890 0 1 {name=l109 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=l110 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=l111 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=l112 sig_type=std_logic lab=VDDA}
+T {MDP3: dummies of the MP3A/MP3B row, two fingers 2.4/1 wholly on VDDA, as MDP2} 1630 900 0 0 0.2 0.2 {}

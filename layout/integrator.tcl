@@ -11,8 +11,9 @@ file mkdir $out
 #        (drain CMC); mr = MR1, MR2
 #  ota:  mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
 #        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
-#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1, A B B A); mp3 = MP3A/B (W 4.8 as 2 x 2.4);
-#        mpxy = MPX, MPY (cmfb); mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
+#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1) and 2 dummies (D A A B B D); mp3 = MP3A/B
+#        (W 4.8 as 2 x 2.4) and 2 dummies (D A A B B D); mpxy = MPY, MPX (cmfb) and 2 dummies (D Y Y X X D);
+#        mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
 #  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
 # name          generator                     W     L    nf
 set SZ {
@@ -29,9 +30,9 @@ set SZ {
   m12           sky130_fd_pr__pfet_01v8_lvt   6     1    12
   mt1           sky130_fd_pr__pfet_01v8       4     2    6
   mt2           sky130_fd_pr__pfet_01v8       4     2    5
-  mp2           sky130_fd_pr__pfet_01v8       2.1   2    4
-  mp3           sky130_fd_pr__pfet_01v8       2.4   1    4
-  mpxy          sky130_fd_pr__pfet_01v8       2     1    2
+  mp2           sky130_fd_pr__pfet_01v8       2.1   2    6
+  mp3           sky130_fd_pr__pfet_01v8       2.4   1    6
+  mpxy          sky130_fd_pr__pfet_01v8       2     1    6
   mp4           sky130_fd_pr__pfet_01v8_lvt   6     0.5  1
   mb4           sky130_fd_pr__pfet_01v8_lvt   1.5   0.5  1
   mb4b          sky130_fd_pr__pfet_01v8_lvt   1.3   4    1
@@ -125,6 +126,14 @@ proc gbar {inst {side top} {x1 {}} {x2 {}}} {
     if {$x1 ne {}} {set a [expr {min($a, $x1)}]}
     if {$x2 ne {}} {set b [expr {max($b, $x2)}]}
     h m1 $y $a $b 0.26
+}
+# a dummy finger's gate (finger k) onto its outer contact kc over its top or bottom pad (m1)
+proc dtie {inst k kc {side top}} {
+    global dev_y
+    set y [expr {$side eq "top" ? [padtop $inst] : [padbot $inst]}]
+    set yd [expr {$side eq "top" ? [lindex $dev_y($inst) 1] - 0.1 : [lindex $dev_y($inst) 0] + 0.1}]
+    rect m1 [expr {min([cx $inst $kc] - 0.115, [gx $inst $k])}] [expr {min($y, $yd) - 0.115}] \
+        [expr {max([cx $inst $kc] + 0.115, [gx $inst $k])}] [expr {max($y, $yd) + 0.115}]
 }
 # S/D contact k of inst onto the m2 track at y, the track running to x2 (an m3 track there: via2)
 proc sd {inst k y {x2 {}} {up 1}} {
@@ -497,6 +506,10 @@ v m3 11.645 [lindex $y_ib 0] [lindex $y_ib end]
 ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
 
 # ---------------------------------------------------------------- PMOS region (one n-well, VDDA taps)
+# the bias tracks leave the NMOS region's sides here, between its last tap strip and the n-well, CMC and X in m2
+# at y_ja to 8.3 and 11.7, vcn and vcp at y_jb to 5.9 and 14.1: in the PMOS region every track that passes the
+# input pair crosses both gate bars
+set y_ja [expr {$S + 0.3}]; set y_jb [expr {$S + 0.9}]
 set YNW [expr {$S + 0.63}]
 set S [expr {$YNW + 0.5}]
 hntap $S 0.2 19.8
@@ -506,7 +519,8 @@ hntap $S 0.2 19.8
 # 12 (the dummies' outer sides), fa 1 5 9, tail 2 4 8 10, fb 3 7 11; the dummies' gates join their VDDA contacts
 # over both pads and go to both tap strips. INP joins the A gates over their top pads, INN the B gates under
 # their bottom pads; the tap strips lie 1.09 um from the diffusion on both sides, so that the two bars, like the
-# fa and fb lines (1.5 um from either edge, the tail between), are the same picture turned
+# fa and fb lines (1.5 um from either edge, the tail between), are the same picture turned. Each bar runs on past
+# the other device's outer gate (INP to 15.4, INN from 4.6), so that a track that crosses one crosses both
 set yt [expr {$S + 1.09 + 6}]
 dev xm12 m12 10.0 $yt 1 1
 set y0 [expr {$yt - 6}]
@@ -529,9 +543,9 @@ foreach k {3 7 11} {v1 [cx xm12 $k] [expr {$y0 + 4.5}]}
 h m2 [expr {$y0 + 4.5}] [cx xm12 3] [cx xm12 11]; v2 13.29 [expr {$y0 + 4.5}]
 set y_fa1 [expr {$y0 + 1.5}]; set y_fb1 [expr {$y0 + 4.5}]
 foreach k {1 4 8 9} {v1 [gx xm12 $k] [padtop xm12]}
-h m2 [padtop xm12] $XJP [gx xm12 9]; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
+h m2 [padtop xm12] $XJP 15.4; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
 foreach k {2 3 7 10} {v1 [gx xm12 $k] [padbot xm12]}
-h m2 [padbot xm12] [gx xm12 2] $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
+h m2 [padbot xm12] 4.6 $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
 # the summing-node trunks end level, INN's a little above its bar, so that both are the same length
 set y_in1 [expr {[padtop xm12] + 0.2}]
 v m4 $XIP [expr {$y1 - 0.25}] $y_in1 0.3
@@ -559,46 +573,55 @@ h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
 foreach k {2 4} {v1 [cx xmt2 $k] [expr {$y0 + 1.6}]}
 h m2 [expr {$y0 + 1.6}] [cx xmt2 2] [cx xmt2 4]; v2 9.35 [expr {$y0 + 1.6}]
 set y_tail1 [expr {$y0 + 1.6}]
-sd xmt2 0 [expr {$y0 + 2.8}] 4.0
+sd xmt2 0 [expr {$y0 + 2.8}] 5.9
 set y_vcn1 [expr {$y0 + 2.8}]
 gbar xmt2; v12 5.065 [padtop xmt2]
 v m3 9.35 $y_tail0 $y_tail1
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR4: current sources MP2A / MP2B, A B B A (W 4.2 as two fingers of 2.1), gates on vbp
+# PR4: current sources MP2A (A) / MP2B (B) with dummies, D A A B B D (W 4.2 as two fingers of 2.1 each): each
+# device has one finger beside an end dummy; contacts VDDA 0 1 3 5 6 (the dummies wholly on VDDA), pa 2, pb 4;
+# gates on vbp
 set yt [expr {$S + 0.6 + 2.1}]
 dev xmp2 mp2 10.0 $yt 1 0
 set y0 [expr {$yt - 2.1}]
-foreach k {1 3} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
+dtie xmp2 0 0; dtie xmp2 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
 h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
-foreach k {0 4} {v1 [cx xmp2 $k] [expr {$y0 + 0.9}]}
-h m2 [expr {$y0 + 0.9}] [cx xmp2 0] [cx xmp2 4]; v2 7.42 [expr {$y0 + 0.9}]
+sd xmp2 2 [expr {$y0 + 0.9}] 7.42
 set y_pa0 [expr {$y0 + 0.9}]
-sd xmp2 2 [expr {$y0 + 1.5}] 12.58
+sd xmp2 4 [expr {$y0 + 1.5}] 12.58
 set y_pb0 [expr {$y0 + 1.5}]
-gbar xmp2 top 4.9; v12 5.065 [padtop xmp2]
-v m3 5.065 $y_vbp0 [padtop xmp2]
+h m1 [padtop xmp2] [expr {[gx xmp2 1] - 0.98}] [expr {[gx xmp2 4] + 0.98}] 0.26
+v m3 5.065 $y_vbp0 [padtop xmp2]; h m3 [padtop xmp2] 4.875 [gx xmp2 1]; v12 [gx xmp2 1] [padtop xmp2]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR5: CM control devices MP3A / MP3B (A B B A, W 4.8 as two fingers of 2.4) on CMC, with the CMFB
-# loads MPY (CMC diode, left) and MPX (X diode, right)
+# PR5: CM control devices MP3A (A) / MP3B (B) with dummies, D A A B B D (W 4.8 as two fingers of 2.4 each), as
+# PR4, gates on CMC
 set yt [expr {$S + 0.6 + 2.4}]
 dev xmp3 mp3 10.0 $yt 1 0
-dev xmpy mpxy 4.5 $yt 1 0
-dev xmpx mpxy 15.5 $yt 1 0
-set y0 [expr {$yt - 2.0}]
-set yv [expr {$y0 + 0.3}]
-foreach i {xmp3 xmp3 xmpy xmpy xmpx xmpx} k {1 3 0 2 0 2} {v1 [cx $i $k] $yv}
-h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
-v12 [cx xmp3 0] [expr {$y0 + 0.9}]; v1 [cx xmp3 4] [expr {$y0 + 0.9}]
-h m2 [expr {$y0 + 0.9}] [cx xmp3 0] [cx xmp3 4]
-sd xmp3 2 [expr {$y0 + 1.5}] 12.58
-sd xmpy 1 [expr {$y0 + 1.5}] 2.7
-sd xmpx 1 [expr {$y0 + 1.5}] 16.0
-set yg [padtop xmp3]
-h m1 $yg 2.5 [expr {[gx xmp3 3] + 0.48}] 0.26
-v12 2.7 $yg
-gbar xmpx; v12 16.0 $yg
-v m3 2.7 $y_cmc0 $yg
-v m3 16.0 $y_x0 $yg
+set y0 [expr {$yt - 2.4}]
+dtie xmp3 0 0; dtie xmp3 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmp3 $k] [expr {$y0 + 0.3}]}
+h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
+sd xmp3 2 [expr {$y0 + 0.9}] 7.42
+sd xmp3 4 [expr {$y0 + 1.5}] 12.58
+h m1 [padtop xmp3] [expr {[gx xmp3 1] - 0.48}] [expr {[gx xmp3 4] + 0.48}] 0.26
+v12 8.3 [padtop xmp3]
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+# PR5b: the CMFB loads MPY (Y, CMC diode) / MPX (X, X diode) with dummies, D Y Y X X D; contacts VDDA 0 1 3 5 6,
+# CMC 2, X 4; each pair of gates joined over its top pads and down onto its drain between them
+set yt [expr {$S + 0.6 + 2}]
+dev xmpxy mpxy 10.0 $yt 1 0
+set y0 [expr {$yt - 2}]
+dtie xmpxy 0 0; dtie xmpxy 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmpxy $k] [expr {$y0 + 0.3}]}
+h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
+foreach {k1 k2 kd x} {1 2 2 8.3 3 4 4 11.7} {
+    h m1 [padtop xmpxy] [expr {[gx xmpxy $k1] - 0.48}] [expr {[gx xmpxy $k2] + 0.48}] 0.26
+    v m1 [cx xmpxy $kd] [expr {$yt - 0.1}] [padtop xmpxy] 0.23
+    v12 $x [padtop xmpxy]
+}
+v m3 8.3 $y_ja [padtop xmpxy]
+v m3 11.7 $y_ja [padtop xmpxy]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR6: PMOS cascodes MP4A / MP4B (mirrored, outputs outermost) and the vcp bias stack MB4B / MB4,
 # all gates on vcp
@@ -617,9 +640,9 @@ set y_pab1 [expr {$y0 + 1.2}]
 set yv [expr {$yt - 0.7}]
 v1 [cx xmb4b 0] $yv; h m2 $yv 0.3 [cx xmb4b 0]; v1 0.485 $yv
 h m1 $yv [cx xmb4b 1] [cx xmb4 0] 0.23
-v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 17.5; v2 17.5 $yv
+v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 14.1; v2 14.1 $yv
 h m1 [padtop xmp4a] 1.9 18.4 0.26
-v12 17.5 [padtop xmp4a]
+v12 14.1 [padtop xmp4a]
 set y_vcp1 [padtop xmp4a]
 v m3 7.42 $y_pa0 $y_pab1
 v m3 12.58 $y_pb0 $y_pab1
@@ -632,8 +655,10 @@ ntap 19.43 [expr {$YNW + 0.5}] 19.6 $S
 # ---- long OTA tracks
 v m3 6.71 $y_fab0 $y_fa1
 v m3 13.29 $y_fab0 $y_fb1
-v m3 4.0 $y_vcn0 $y_vcn1
-v m3 17.5 $y_vbp0 $y_vcp1
+v m3 4.0 $y_vcn0 $y_jb; h m2 $y_jb 4.0 5.9 0.26; v2 4.0 $y_jb; v2 5.9 $y_jb; v m3 5.9 $y_jb $y_vcn1
+v m3 17.5 $y_vbp0 $y_jb; h m2 $y_jb 14.1 17.5 0.26; v2 17.5 $y_jb; v2 14.1 $y_jb; v m3 14.1 $y_jb $y_vcp1
+v m3 2.7 $y_cmc0 $y_ja; h m2 $y_ja 2.7 8.3 0.26; v2 2.7 $y_ja; v2 8.3 $y_ja
+v m3 16.0 $y_x0 $y_ja; h m2 $y_ja 11.7 16.0 0.26; v2 16.0 $y_ja; v2 11.7 $y_ja
 # output trunks above the array
 v m3 $XON $C0 $y_out1 0.38
 v m3 $XOP $C0 $y_out1 0.38
@@ -645,6 +670,11 @@ rect m3 18.95 [expr {$yin0 - 0.23}] 19.26 [expr {$y_in1 + 0.5}]
 foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lindex $y_taps 2]] {
     v12 1.0 $y; v12 19.0 $y
 }
+# and VSS shields between the trunks and the bias tracks at their sides (CMC, vcp) from the CMFB pairs' row to
+# the n-well, tied to two tap strips
+rect m3 1.5 [lindex $y_taps 5] 1.95 [expr {$YNW + 0.5}]
+rect m3 18.05 [lindex $y_taps 5] 18.5 [expr {$YNW + 0.5}]
+foreach y [list [lindex $y_taps 6] [lindex $y_taps 9]] {v12 1.725 $y; v12 18.275 $y}
 
 # ---- VDDA spine (m4, x = 10): the switch rows' n-well rails, the MR gates and the PMOS region
 v m4 10.0 [expr {$T1 + 6.1}] $S 0.4
