@@ -510,7 +510,7 @@ ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
 # at y_ja to 8.3 and 11.7, vcn and vcp at y_jb to 5.9 and 14.1: in the PMOS region every track that passes the
 # input pair crosses both gate bars
 set y_ja [expr {$S + 0.3}]; set y_jb [expr {$S + 0.9}]
-set YNW [expr {$S + 0.63}]
+set YNW [expr {$S + 1.13}]
 set S [expr {$YNW + 0.5}]
 hntap $S 0.2 19.8
 # PR1: input pair M1 (A, INP) / M2 (B, INN) with dummies (D), one row of 12 fingers D A B B A D D B A A B D:
@@ -521,6 +521,7 @@ hntap $S 0.2 19.8
 # their bottom pads; the tap strips lie 1.09 um from the diffusion on both sides, so that the two bars, like the
 # fa and fb lines (1.5 um from either edge, the tail between), are the same picture turned. Each bar runs on past
 # the other device's outer gate (INP to 15.4, INN from 4.6), so that a track that crosses one crosses both
+# (the tap strips on both sides carry m2 over their m1, so that past each bar lies the same VDDA line)
 set yt [expr {$S + 1.09 + 6}]
 dev xm12 m12 10.0 $yt 1 1
 set y0 [expr {$yt - 6}]
@@ -550,6 +551,7 @@ h m2 [padbot xm12] 4.6 $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [ex
 set y_in1 [expr {[padtop xm12] + 0.2}]
 v m4 $XIP [expr {$y1 - 0.25}] $y_in1 0.3
 v m4 $XIN [expr {$y1 - 0.25}] $y_in1 0.3
+foreach y [list $S $Sn] {h m2 $y 0.3 19.7 0.4; foreach x {0.485 10.0 19.515} {v1 $x $y}}
 set S $Sn; hntap $S 0.2 19.8
 # PR2, PR3: tail MT (8 fingers over two rows) with MB2 (vbp diode) in the first and MB5 (vcn) in the
 # second, all gates on vbp
