@@ -348,8 +348,11 @@ bus LU $yb {12.3}; v3 12.3 $yb
 set yll1 $yb
 set yb [expr {$yb + 0.7}]
 bus P1 $yb {} P1
-pin P1L [expr {$C1 + 0.05}]
-pin P2L [expr {$C1 + 0.05}]
+# the DAC gates' and the VIN switches' pins: stubs 1.875 um long from their cells, alike in both channels, ending
+# clear of the RL/RU bus and the switch row below (a stub down to the channel's foot coupled P1L into RL and
+# P2L into RU)
+pin P1L [expr {$C1 + 2.2}]
+pin P2L [expr {$C1 + 2.2}]
 # T3: input and VMAX DAC switches: xsl_in xsl_max | xsu_max xsu_in (C2 buses below)
 set C2 [expr {$T2 + $TGH}]
 set T3 [expr {$C2 + 2.45}]
@@ -362,7 +365,7 @@ set yb [expr {$yb + 0.7}]
 bus LL $yb {7.7}; v3 7.7 $yb
 bus LU $yb {12.3}; v3 12.3 $yb
 set yll2 $yb
-foreach n {P2D P1H P2H P1D} {pin $n [expr {$C2 + 0.05}]}
+foreach n {P2D P1H P2H P1D} {pin $n [expr {$C2 + 1.5}]}
 # m4 links: Cs plates and VMIN between the channels
 v m4 5.4 $y3 $yrl1 0.4
 v m4 14.6 $y3 $yrl1 0.4
