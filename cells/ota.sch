@@ -539,3 +539,43 @@ C {devices/lab_pin.sym} 1520 950 0 1 {name=l110 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1480 920 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1520 920 0 1 {name=l112 sig_type=std_logic lab=VDDA}
 T {MDP3: dummies of the MP3A/MP3B row, two fingers 2.4/1 wholly on VDDA, as MDP2} 1630 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MDN
+L=0.5
+W=36
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {MDN: end dummies of the fold-sink rows and the bias row, nine fingers 4/0.5 wholly on VSS; L 0.5 because two more fingers of L 3 do not fit a row in 20 um (Layout notes)} 130 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1080 0 0 {name=MDN3
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1050 0 1 {name=l117 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1520 1110 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1080 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1080 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {MDN3: the bias row's end dummy beside MB3, 4/0.5 from vcp to VSS, gate on VSS: off} 1630 1060 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ file mkdir $out
 # S/D wiring sorts out (LVS merges parallel fingers):
 #  cmfb: ms = MS2A+MS1A, MS1B+MS2B; mb0h = half of MB0 (W 4 nf 2); mnq = MN3+MN1 (drain X), MN2+MN4
 #        (drain CMC); mr = MR1, MR2
-#  ota:  mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
+#  ota:  mnd = the fold-sink rows' end dummies (MDN, MDN3); mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
 #        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
 #        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1) and 2 dummies (D A A B B D); mp3 = MP3A/B
 #        (W 4.8 as 2 x 2.4) and 2 dummies (D A A B B D); mpxy = MPY, MPX (cmfb) and 2 dummies (D Y Y X X D);
@@ -26,6 +26,7 @@ set SZ {
   mb6           sky130_fd_pr__nfet_01v8       0.5   0.5  1
   mb6b          sky130_fd_pr__nfet_01v8       0.8   9    1
   mn1           sky130_fd_pr__nfet_01v8       4     3    4
+  mnd           sky130_fd_pr__nfet_01v8       4     0.5  1
   mb01          sky130_fd_pr__nfet_01v8       4     3    5
   m12           sky130_fd_pr__pfet_01v8_lvt   6     1    12
   mt1           sky130_fd_pr__pfet_01v8       4     2    6
@@ -468,8 +469,9 @@ v1 [cx xmb6b 1] $yv; h m2 $yv [cx xmb6b 1] 19.7; v1 19.7 $yv
 h m1 [padtop xmn2a] 1.9 18.1 0.26
 v12 4.0 [padtop xmn2a]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR1..NR5: fold sinks MN1A/MN1B (L 3, four fingers a row, AABB / BBAA about the centre row) and the
-# MB0 family in the centre row (MB1 MB1 MB0 MB0 MB3): one gate line IB_OTA for all
+# NR1..NR5: fold sinks MN1A/MN1B (L 3, four fingers a row, D A A B B D / D B B A A D about the centre row,
+# each device owning one end) and the MB0 family in the centre row (D MB1 MB1 MB0 MB0 MB3 D): one gate line
+# IB_OTA for all
 set y_ib {}
 foreach r {1 2 3 4 5} {
     set yt [expr {$S + 0.6 + 4}]
@@ -502,6 +504,12 @@ foreach r {1 2 3 4 5} {
         v12 11.645 [padtop $i]
         lappend y_ib [padtop $i]
     }
+    # a dummy at each end (L 0.5: two more fingers of L 3 do not fit in 20 um) that shares the end contact's
+    # diffusion, gate over its top pad onto its outer contact, which the VSS line takes
+    set i [expr {$r == 3 ? "xmb01" : "xmn1_$r"}]
+    dev ${i}_dl mnd [expr {[cx $i 0] - 0.395}] $yt 1 0
+    dev ${i}_dr mnd [expr {[cx $i end] + 0.395}] $yt 1 0
+    foreach {d k} [list ${i}_dl 0 ${i}_dr 1] {dtie $d 0 $k; v1 [cx $d $k] $yv}
     h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
     set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
 }
