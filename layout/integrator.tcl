@@ -447,6 +447,7 @@ v m3 10.855 $ymr [expr {$y0 + 2.6}]
 v m3 18.145 $ymr [expr {$y0 + 2.0}]
 set y_x0 [expr {$y0 + 0.2}]
 set y_cmc0 [expr {$y0 + 0.8}]
+set y_sh0 [expr {$y0 + 2.55}]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
 # NR6: OTA NMOS cascodes MN2A / MN2B (mirrored) and the vcn bias stack MB6 / MB6B, all gates on vcn
 set yt [expr {$S + 0.6 + 4}]
@@ -683,11 +684,15 @@ rect m3 18.95 [expr {$yin0 - 0.23}] 19.26 [expr {$y_in1 + 0.5}]
 foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lindex $y_taps 2]] {
     v12 1.0 $y; v12 19.0 $y
 }
-# and VSS shields between the trunks and the bias tracks at their sides (CMC, vcp) from the CMFB pairs' row to
-# the n-well, tied to two tap strips
-rect m3 1.5 [lindex $y_taps 5] 1.95 [expr {$YNW + 0.5}]
-rect m3 18.05 [lindex $y_taps 5] 18.5 [expr {$YNW + 0.5}]
-foreach y [list [lindex $y_taps 6] [lindex $y_taps 9]] {v12 1.725 $y; v12 18.275 $y}
+# and VSS shields in m3 and m4 between the trunks and the bias tracks at their sides (CMC and vcn, X and vcp)
+# from the CMFB pairs' row, above the CMFB source tracks, to the n-well (an m3 shield alone leaves the path over
+# it from the m4 trunk to the m3 tracks), tied to two tap strips
+foreach {x1 x2} {1.5 1.95 18.05 18.5} {
+    foreach layer {m3 m4} {rect $layer $x1 $y_sh0 $x2 [expr {$YNW + 0.5}]}
+}
+foreach y [list [lindex $y_taps 6] [lindex $y_taps 9]] {
+    foreach x {1.725 18.275} {v12 $x $y; ctr $x $y 0.16 0.16; sky130::via3_draw}
+}
 
 # ---- VDDA spine (m4, x = 10): the switch rows' n-well rails, the MR gates and the PMOS region
 v m4 10.0 [expr {$T1 + 6.1}] $S 0.4
