@@ -7,8 +7,8 @@ file mkdir $out
 # ---------------------------------------------------------------- sizes (from the netlists)
 # W is the finger width; a device of nf fingers may hold fingers of several netlist devices, which its
 # S/D wiring sorts out (LVS merges parallel fingers):
-#  cmfb: ms = MS2A+MS1A, MS1B+MS2B; mb0h = half of MB0 (W 4 nf 2); mnq = MN3+MN1 (drain X), MN2+MN4
-#        (drain CMC); mr = MR1, MR2
+#  cmfb: ms = MS2A+MS1A, MS1B+MS2B, each with 2 dummies (D MS2A MS1A D); mb0d = MB0 (W 4 nf 2) and 2 dummies;
+#        mnq = MN3+MN1 (drain X), MN2+MN4 (drain CMC), each with 2 dummies; mr = MR1, MR2
 #  ota:  mnd = the fold-sink rows' end dummies (MDN, MDN3); mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
 #        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
 #        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1) and 2 dummies (D A A B B D); mp3 = MP3A/B
@@ -17,10 +17,9 @@ file mkdir $out
 #  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
 # name          generator                     W     L    nf
 set SZ {
-  ms            sky130_fd_pr__nfet_01v8       3     4    2
-  mb0h          sky130_fd_pr__nfet_01v8       2     4    1
-  mnp           sky130_fd_pr__nfet_01v8_lvt   4     1    1
-  mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    2
+  ms            sky130_fd_pr__nfet_01v8       3     4    4
+  mb0d          sky130_fd_pr__nfet_01v8       2     4    4
+  mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    4
   mr            sky130_fd_pr__nfet_01v8       0.42  7    1
   mn2           sky130_fd_pr__nfet_01v8       4     0.5  1
   mb6           sky130_fd_pr__nfet_01v8       0.5   0.5  1
@@ -195,10 +194,6 @@ v m1 [cx tmpi 0] 4.09 6.1 0.23
 # and stubs in the switch rows, m3 vertical net tracks and channel buses, m4 for the summing nodes, the
 # MIM top plates and the VDDA spine.
 load integrator
-# edge guard columns: substrate taps (VSS) up to the PMOS region
-set YPW 98.655
-ptap 0.215 0.2 0.385 $YPW
-ptap 19.615 0.2 19.785 $YPW
 
 # ---- MIM array, 4 columns x 4 rows of 3 x 3 um units, turned so that each unit's bottom-plate contact
 # strip lies north of its top plate. Rows (bottom to top): Cc (bottom plates on VSS, the low-impedance
@@ -392,54 +387,61 @@ set ymr [expr {$yt - 0.21}]
 foreach {i k x} {xmr2 0 1.855 xmr2 1 9.145 xmr1 0 10.855 xmr1 1 18.145} {v12 [cx $i $k] $ymr}
 set y_vdda_mr [padtop xmr2]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR8: CMFB tail sinks, common centroid MS2A MS1A | MS1B MS2B, sources shared on VSS
-set yt [expr {$S + 0.6 + 3}]
-dev xmsa ms 5.42 $yt 1 0
-dev xmsb ms 14.58 $yt 1 0
-set y0 [expr {$yt - 3}]
-set yv [expr {$y0 + 0.33}]
-v1 [cx xmsa 1] $yv; v1 [cx xmsb 1] $yv; h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
-sd xmsb 2 [expr {$y0 + 0.93}] 9.145
-sd xmsa 2 [expr {$y0 + 1.53}] 18.145
-sd xmsa 0 [expr {$y0 + 2.13}] 1.855
-sd xmsb 0 [expr {$y0 + 2.13}] 10.855
-h m1 [padtop xmsa] 1.3 18.7 0.26
-v12 8.365 [padtop xmsa]
-set y_ibc0 [padtop xmsa]
-set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR7: CMFB pairs in common centroid, MN3 MN1 | MN2 MN4: pair 1 (MN1 on OUTP, MN2 on VCMO) in the middle,
-# pair 2 (MN3 on OUTN, MN4 on VCMO) on either side of it; each two-finger device shares its drain (X, CMC).
-# The CMFB bias diode MB0 is drawn as two halves (W 2 each) at the row's ends.
+# NR8: CMFB tail sinks and their bias diode in three rows, D MS2A MS1A D / D MB0 MB0 D / D MS1B MS2B D: the
+# pairs' sinks cross-coupled about MB0, each row ended by dummies (gate and outer contact on VSS), sources and
+# the dummies' outer sides on the VSS line; all gates on IB_CMFB
+set y_ibc {}
+foreach {row inst kind w} {a xmsa ms 3 m xmb0 mb0d 2 b xmsb ms 3} {
+    set yt [expr {$S + 0.6 + $w}]
+    dev $inst $kind 10.0 $yt 1 0
+    set y0 [expr {$yt - $w}]
+    set yv [expr {$y0 + 0.33}]
+    dtie $inst 0 0; dtie $inst 3 4
+    foreach k [expr {$row eq "m" ? {0 1 3 4} : {0 2 4}}] {v1 [cx $inst $k] $yv}
+    h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
+    h m1 [padtop $inst] [expr {[gx $inst 1] - 1.98}] [expr {[gx $inst 2] + 1.98}] 0.26
+    v12 8.365 [padtop $inst]
+    lappend y_ibc [padtop $inst]
+    if {$row eq "a"} {
+        sd $inst 1 [expr {$y0 + 0.93}] 1.855
+        sd $inst 3 [expr {$y0 + 1.53}] 18.145
+    } elseif {$row eq "b"} {
+        sd $inst 1 [expr {$y0 + 0.93}] 10.855
+        sd $inst 3 [expr {$y0 + 1.53}] 9.145
+    } else {
+        # MB0: diode, the drain between its two fingers up onto the gate bar
+        v m1 [cx $inst 2] [expr {$yt - 0.1}] [padtop $inst] 0.23
+        set y_ibl [expr {$y0 + 1.0}]
+    }
+    set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+}
+v m3 8.365 [lindex $y_ibc 0] [lindex $y_ibc end]
+ctr 8.365 $y_ibl 0.1 0.1; label IB_CMFB c m3
+# NR7: CMFB pairs, D MN3 MN1 D | D MN2 MN4 D mirrored about the centre: pair 1 (MN1 on OUTP, MN2 on VCMO) in
+# the middle, pair 2 (MN3 on OUTN, MN4 on VCMO) outside it; each device pair shares its drain (X, CMC); the
+# dummies (gate and outer contact on VSS) end both halves
 set yt [expr {$S + 0.6 + 4}]
-dev xmb0l mb0h 4.275 $yt 1 0
-dev xmna mnq 8.4 $yt 1 0
-dev xmnb mnq 11.6 $yt 1 0
-dev xmb0r mb0h 15.725 $yt 1 0
+dev xmna mnq 6.5 $yt 1 0
+dev xmnb mnq 13.5 $yt 1 0
 set y0 [expr {$yt - 4}]
-sd xmna 1 [expr {$y0 + 0.2}] 16.0
-sd xmnb 1 [expr {$y0 + 0.8}] 2.7
-sd xmna 0 [expr {$y0 + 1.4}] 1.855
-sd xmnb 2 [expr {$y0 + 1.4}] 9.145
-sd xmna 2 [expr {$y0 + 2.0}] 18.145
-sd xmnb 0 [expr {$y0 + 2.6}] 10.855
+foreach i {xmna xmnb} {dtie $i 0 0; dtie $i 3 4}
+sd xmna 2 [expr {$y0 + 0.2}] 16.0
+sd xmnb 2 [expr {$y0 + 0.8}] 2.7
+sd xmna 1 [expr {$y0 + 1.4}] 1.855
+sd xmnb 3 [expr {$y0 + 1.4}] 9.145
+sd xmna 3 [expr {$y0 + 2.0}] 18.145
+sd xmnb 1 [expr {$y0 + 2.6}] 10.855
 set yv [expr {$y0 + 3.2}]
-v1 [cx xmb0l 1] $yv; v1 [cx xmb0r 0] $yv; h m2 $yv [cx xmb0l 1] [cx xmb0r 0]; v2 8.365 $yv
-set y_ibc1 $yv
-v1 [cx xmb0l 0] $yv; h m2 $yv 0.3 [cx xmb0l 0]; v1 0.3 $yv
-v1 [cx xmb0r 1] $yv; h m2 $yv [cx xmb0r 1] 19.7; v1 19.7 $yv
-# MB0 halves: diode connection, gate bar down onto the drain stripe
-set yg [padtop xmna]
-gbar xmb0l top {} [expr {[cx xmb0l 1] + 0.115}]; v m1 [cx xmb0l 1] $yt $yg 0.23
-gbar xmb0r top [expr {[cx xmb0r 0] - 0.115}]; v m1 [cx xmb0r 0] $yt $yg 0.23
+foreach i {xmna xmnb} {foreach k {0 4} {v1 [cx $i $k] $yv}}
+h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
 # pair gates: OUTN and OUTP from the trunks in m2 (OUTP above the VCMO via), VCMO (port) up in m3
-v1 [gx xmna 0] $yg; h m2 $yg $XON [gx xmna 0]; v2 $XON $yg
-v1 [gx xmna 1] $yg; v m2 [gx xmna 1] $yg [expr {$yg + 0.55}] 0.26
-h m2 [expr {$yg + 0.55}] [gx xmna 1] $XOP; v2 $XOP [expr {$yg + 0.55}]
-gbar xmnb; v12 11.6 $yg
-v m3 11.6 $yg [expr {$yg + 1.4}]
-ctr 11.6 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
-v m3 8.365 $y_ibc0 $y_ibc1
-ctr 8.365 [expr {$y0 - 0.6}] 0.1 0.1; label IB_CMFB c m3
+set yg [padtop xmna]
+v1 [gx xmna 1] $yg; h m2 $yg $XON [gx xmna 1]; v2 $XON $yg
+v1 [gx xmna 2] $yg; v m2 [gx xmna 2] $yg [expr {$yg + 0.55}] 0.26
+h m2 [expr {$yg + 0.55}] [gx xmna 2] $XOP; v2 $XOP [expr {$yg + 0.55}]
+h m1 $yg [expr {[gx xmnb 1] - 0.48}] [expr {[gx xmnb 2] + 0.48}] 0.26; v12 13.5 $yg
+v m3 13.5 $yg [expr {$yg + 1.4}]
+ctr 13.5 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
 # CMFB source tracks, from NR9 up to NR7
 v m3 1.855 $ymr [expr {$y0 + 1.4}]
 v m3 9.145 $ymr [expr {$y0 + 1.4}]
@@ -518,6 +520,10 @@ v m3 11.645 [lindex $y_ib 0] [lindex $y_ib end]
 ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
 
 # ---------------------------------------------------------------- PMOS region (one n-well, VDDA taps)
+# edge guard columns: substrate taps (VSS) up to the NMOS region's last tap strip
+set YPW [expr {$S - 0.6}]
+ptap 0.215 0.2 0.385 $YPW
+ptap 19.615 0.2 19.785 $YPW
 # the bias tracks leave the NMOS region's sides here, between its last tap strip and the n-well, CMC and X in m2
 # at y_ja to 8.3 and 11.7, vcn and vcp at y_jb to 5.9 and 14.1: in the PMOS region every track that passes the
 # input pair crosses both gate bars
@@ -690,7 +696,7 @@ foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lin
 foreach {x1 x2} {1.5 1.95 18.05 18.5} {
     foreach layer {m3 m4} {rect $layer $x1 $y_sh0 $x2 [expr {$YNW + 0.5}]}
 }
-foreach y [list [lindex $y_taps 6] [lindex $y_taps 9]] {
+foreach y [list [lindex $y_taps 8] [lindex $y_taps 11]] {
     foreach x {1.725 18.275} {v12 $x $y; ctr $x $y 0.16 0.16; sky130::via3_draw}
 }
 
