@@ -12,7 +12,7 @@ import couplings  # noqa: E402
 
 # INP takes 3 fF from VDDA in two pieces and 0.5 fF from VDDA's bias; INN 1 fF from VDDA; RU (named ru, as an
 # extraction names inner nets) 8.7 aF from P2L; values in three notations; a device line is read past and a
-# continued capacitor line joined
+# continued capacitor line joined, an inline comment dropped
 NETLIST = """* a hand-written extraction
 .subckt core VDDA VSS INP INN P2L
 X0 a INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=1
@@ -23,7 +23,7 @@ Cw2 VDDA INN
 Cw3 INN VSS 10fF
 Cw4 x_vbp INP 0.5e-15
 Cw5 P2L ru 8.7a
-Cw6 ru VSS 2e-15
+Cw6 ru VSS 2e-15 $ **FLOATING
 Cw7 INP INP 5e-15
 .ends core
 """

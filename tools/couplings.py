@@ -52,7 +52,8 @@ def read_text(text, path="netlist"):
             lines.append((number, line))
     caps, nets = {}, set()
     for number, line in lines:
-        words = line.split()
+        # an inline comment (Magic marks a floating net with ' $ **FLOATING') is no part of the element
+        words = line.split(" $")[0].split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
