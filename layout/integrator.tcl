@@ -525,7 +525,7 @@ set YPW [expr {$S - 0.6}]
 ptap 0.215 0.2 0.385 $YPW
 ptap 19.615 0.2 19.785 $YPW
 # the bias tracks leave the NMOS region's sides here, between its last tap strip and the n-well, CMC and X in m2
-# at y_ja to 8.3 and 11.7, vcn and vcp at y_jb to 5.9 and 14.1: in the PMOS region every track that passes the
+# at y_ja to 8.65 and 11.35, vcn and vcp at y_jb to 5.9 and 14.935: in the PMOS region every track that passes the
 # input pair crosses both gate bars
 set y_ja [expr {$S + 0.3}]; set y_jb [expr {$S + 0.9}]
 set YNW [expr {$S + 1.13}]
@@ -596,7 +596,8 @@ set y_tail1 [expr {$y0 + 1.6}]
 sd xmt2 0 [expr {$y0 + 2.8}] 5.9
 set y_vcn1 [expr {$y0 + 2.8}]
 gbar xmt2; v12 5.065 [padtop xmt2]
-v m3 9.35 $y_tail0 $y_tail1
+# (the tail track also runs down past INN's bar to the tap strip, so that it crosses both bars)
+v m3 9.35 [expr {[padbot xm12] - 0.77}] $y_tail1
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR4: current sources MP2A (A) / MP2B (B) with dummies, D A A B B D (W 4.2 as two fingers of 2.1 each): each
 # device has one finger beside an end dummy; contacts VDDA 0 1 3 5 6 (the dummies wholly on VDDA), pa 2, pb 4;
@@ -625,7 +626,7 @@ h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {
 sd xmp3 2 [expr {$y0 + 0.9}] 7.42
 sd xmp3 4 [expr {$y0 + 1.5}] 12.58
 h m1 [padtop xmp3] [expr {[gx xmp3 1] - 0.48}] [expr {[gx xmp3 4] + 0.48}] 0.26
-v12 8.3 [padtop xmp3]
+v12 8.65 [padtop xmp3]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR5b: the CMFB loads MPY (Y, CMC diode) / MPX (X, X diode) with dummies, D Y Y X X D; contacts VDDA 0 1 3 5 6,
 # CMC 2, X 4; each pair of gates joined over its top pads and down onto its drain between them
@@ -635,13 +636,13 @@ set y0 [expr {$yt - 2}]
 dtie xmpxy 0 0; dtie xmpxy 5 6
 foreach k {0 1 3 5 6} {v1 [cx xmpxy $k] [expr {$y0 + 0.3}]}
 h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
-foreach {k1 k2 kd x} {1 2 2 8.3 3 4 4 11.7} {
+foreach {k1 k2 kd x} {1 2 2 8.65 3 4 4 11.35} {
     h m1 [padtop xmpxy] [expr {[gx xmpxy $k1] - 0.48}] [expr {[gx xmpxy $k2] + 0.48}] 0.26
     v m1 [cx xmpxy $kd] [expr {$yt - 0.1}] [padtop xmpxy] 0.23
     v12 $x [padtop xmpxy]
 }
-v m3 8.3 $y_ja [padtop xmpxy]
-v m3 11.7 $y_ja [padtop xmpxy]
+v m3 8.65 $y_ja [padtop xmpxy]
+v m3 11.35 $y_ja [padtop xmpxy]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR6: PMOS cascodes MP4A / MP4B (mirrored, outputs outermost) and the vcp bias stack MB4B / MB4,
 # all gates on vcp
@@ -660,9 +661,9 @@ set y_pab1 [expr {$y0 + 1.2}]
 set yv [expr {$yt - 0.7}]
 v1 [cx xmb4b 0] $yv; h m2 $yv 0.3 [cx xmb4b 0]; v1 0.485 $yv
 h m1 $yv [cx xmb4b 1] [cx xmb4 0] 0.23
-v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 14.1; v2 14.1 $yv
+v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 14.935; v2 14.935 $yv
 h m1 [padtop xmp4a] 1.9 18.4 0.26
-v12 14.1 [padtop xmp4a]
+v12 14.935 [padtop xmp4a]
 set y_vcp1 [padtop xmp4a]
 v m3 7.42 $y_pa0 $y_pab1
 v m3 12.58 $y_pb0 $y_pab1
@@ -676,9 +677,9 @@ ntap 19.43 [expr {$YNW + 0.5}] 19.6 $S
 v m3 6.71 $y_fab0 $y_fa1
 v m3 13.29 $y_fab0 $y_fb1
 v m3 4.0 $y_vcn0 $y_jb; h m2 $y_jb 4.0 5.9 0.26; v2 4.0 $y_jb; v2 5.9 $y_jb; v m3 5.9 $y_jb $y_vcn1
-v m3 17.5 $y_vbp0 $y_jb; h m2 $y_jb 14.1 17.5 0.26; v2 17.5 $y_jb; v2 14.1 $y_jb; v m3 14.1 $y_jb $y_vcp1
-v m3 2.7 $y_cmc0 $y_ja; h m2 $y_ja 2.7 8.3 0.26; v2 2.7 $y_ja; v2 8.3 $y_ja
-v m3 16.0 $y_x0 $y_ja; h m2 $y_ja 11.7 16.0 0.26; v2 16.0 $y_ja; v2 11.7 $y_ja
+v m3 17.5 $y_vbp0 $y_jb; h m2 $y_jb 14.935 17.5 0.26; v2 17.5 $y_jb; v2 14.935 $y_jb; v m3 14.935 $y_jb $y_vcp1
+v m3 2.7 $y_cmc0 $y_ja; h m2 $y_ja 2.7 8.65 0.26; v2 2.7 $y_ja; v2 8.65 $y_ja
+v m3 16.0 $y_x0 $y_ja; h m2 $y_ja 11.35 16.0 0.26; v2 16.0 $y_ja; v2 11.35 $y_ja
 # output trunks above the array
 v m3 $XON $C0 $y_out1 0.38
 v m3 $XOP $C0 $y_out1 0.38
