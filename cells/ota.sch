@@ -464,8 +464,8 @@ L=1
 W=12
 nf=2
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad=0
+pd=0
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
@@ -478,14 +478,14 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l97 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l98 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l100 sig_type=std_logic lab=VDDA}
-T {MDA: dummies of the input pair's row on fa, two fingers 6/1: gate and outer side on VDDA, always off; they end the row so that no finger of M1 or M2 sits at its edge (Layout notes)} 130 740 0 0 0.2 0.2 {}
+T {MDA: dummies of the input pair's row on fa, two fingers 6/1: gate and outer side on VDDA, always off; they end the row so that no finger of M1 or M2 sits at its edge (Layout notes). ad = pd = 0: the diffusion on fa is M1's, shared} 130 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 760 0 0 {name=MDB
 L=1
 W=12
 nf=2
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad=0
+pd=0
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
@@ -564,8 +564,8 @@ L=0.5
 W=4
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad=0
+pd=0
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
@@ -578,4 +578,4 @@ C {devices/lab_pin.sym} 1520 1050 0 1 {name=l117 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1520 1110 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 1080 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1080 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {MDN3: the bias row's end dummy beside MB3, 4/0.5 from vcp to VSS, gate on VSS: off} 1630 1060 0 0 0.2 0.2 {}
+T {MDN3: the bias row's end dummy beside MB3, 4/0.5 from vcp to VSS, gate on VSS: off; ad = pd = 0 (MB3's diffusion, shared)} 1630 1060 0 0 0.2 0.2 {}
