@@ -192,7 +192,8 @@ v m1 [cx tmpi 0] 4.09 6.1 0.23
 # in one n-well (input pair, tail, current sources, cascodes). Side A (INP, OUTN, the lower branch) on
 # the left, side B mirrored on the right. Layers: m1 gate bars and S/D stripes, m2 S/D tracks in the rows
 # and stubs in the switch rows, m3 vertical net tracks and channel buses, m4 for the summing nodes, the
-# MIM top plates and the VDDA spine.
+# MIM top plates and the VDDA spine; VSS shields in m3 under the summing-node trunks and in m3 and m4 beside
+# them. Every matched row ends in dummies (Layout notes).
 load integrator
 
 # ---- MIM array, 4 columns x 4 rows of 3 x 3 um units, turned so that each unit's bottom-plate contact
