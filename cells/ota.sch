@@ -459,3 +459,123 @@ C {devices/lab_pin.sym} 1520 570 0 1 {name=l94 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l95 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l96 sig_type=std_logic lab=VDDA}
 T {MP4B: PMOS cascode, matched to MP4A} 1630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 760 0 0 {name=MDA
+L=1
+W=12
+nf=2
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l97 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l98 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l100 sig_type=std_logic lab=VDDA}
+T {MDA: dummies of the input pair's row on fa, two fingers 6/1: gate and outer side on VDDA, always off; they end the row so that no finger of M1 or M2 sits at its edge (Layout notes). ad = pd = 0: the diffusion on fa is M1's, shared} 130 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 760 0 0 {name=MDB
+L=1
+W=12
+nf=2
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 730 0 1 {name=l101 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l102 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1480 760 0 0 {name=l103 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 760 0 1 {name=l104 sig_type=std_logic lab=VDDA}
+T {MDB: dummies of the input pair's row on fb, as MDA} 1630 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MDP2
+L=2
+W=4.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l105 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l106 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -20 920 0 0 {name=l107 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 920 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+T {MDP2: dummies of the MP2A/MP2B row, two fingers 2.1/2 wholly on VDDA; they end the row so that no finger of MP2A or MP2B sits at its edge (Layout notes)} 130 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 920 0 0 {name=MDP3
+L=1
+W=4.8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 890 0 1 {name=l109 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=l110 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=l111 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=l112 sig_type=std_logic lab=VDDA}
+T {MDP3: dummies of the MP3A/MP3B row, two fingers 2.4/1 wholly on VDDA, as MDP2} 1630 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MDN
+L=0.5
+W=36
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {MDN: end dummies of the fold-sink rows and the bias row, nine fingers 4/0.5 wholly on VSS; L 0.5 because two more fingers of L 3 do not fit a row in 20 um (Layout notes)} 130 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1080 0 0 {name=MDN3
+L=0.5
+W=4
+nf=1
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1050 0 1 {name=l117 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1520 1110 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1080 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1080 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {MDN3: the bias row's end dummy beside MB3, 4/0.5 from vcp to VSS, gate on VSS: off; ad = pd = 0 (MB3's diffusion, shared)} 1630 1060 0 0 0.2 0.2 {}

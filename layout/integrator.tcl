@@ -7,31 +7,32 @@ file mkdir $out
 # ---------------------------------------------------------------- sizes (from the netlists)
 # W is the finger width; a device of nf fingers may hold fingers of several netlist devices, which its
 # S/D wiring sorts out (LVS merges parallel fingers):
-#  cmfb: ms = MS2A+MS1A, MS1B+MS2B; mb0h = half of MB0 (W 4 nf 2); mnq = MN3+MN1 (drain X), MN2+MN4
-#        (drain CMC); mr = MR1, MR2
-#  ota:  mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
-#        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 (A B B A A B B A); mt1 = MT x4 + MB2 x2;
-#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1, A B B A); mp3 = MP3A/B (W 4.8 as 2 x 2.4);
-#        mpxy = MPX, MPY (cmfb); mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
+#  cmfb: ms = MS2A+MS1A, MS1B+MS2B, each with 2 dummies (D MS2A MS1A D); mb0d = MB0 (W 4 nf 2) and 2 dummies;
+#        mnq = MN3+MN1 (drain X), MN2+MN4 (drain CMC), each with 2 dummies; mr = MR1, MR2
+#  ota:  mnd = the fold-sink rows' end dummies (MDN, MDN3); mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
+#        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
+#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1) and 2 dummies (D A A B B D); mp3 = MP3A/B
+#        (W 4.8 as 2 x 2.4) and 2 dummies (D A A B B D); mpxy = MPY, MPX (cmfb) and 2 dummies (D Y Y X X D);
+#        mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
 #  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
 # name          generator                     W     L    nf
 set SZ {
-  ms            sky130_fd_pr__nfet_01v8       3     4    2
-  mb0h          sky130_fd_pr__nfet_01v8       2     4    1
-  mnp           sky130_fd_pr__nfet_01v8_lvt   4     1    1
-  mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    2
+  ms            sky130_fd_pr__nfet_01v8       3     4    4
+  mb0d          sky130_fd_pr__nfet_01v8       2     4    4
+  mnq           sky130_fd_pr__nfet_01v8_lvt   4     1    4
   mr            sky130_fd_pr__nfet_01v8       0.42  7    1
   mn2           sky130_fd_pr__nfet_01v8       4     0.5  1
   mb6           sky130_fd_pr__nfet_01v8       0.5   0.5  1
   mb6b          sky130_fd_pr__nfet_01v8       0.8   9    1
   mn1           sky130_fd_pr__nfet_01v8       4     3    4
+  mnd           sky130_fd_pr__nfet_01v8       4     0.5  1
   mb01          sky130_fd_pr__nfet_01v8       4     3    5
-  m12           sky130_fd_pr__pfet_01v8_lvt   6     1    8
+  m12           sky130_fd_pr__pfet_01v8_lvt   6     1    12
   mt1           sky130_fd_pr__pfet_01v8       4     2    6
   mt2           sky130_fd_pr__pfet_01v8       4     2    5
-  mp2           sky130_fd_pr__pfet_01v8       2.1   2    4
-  mp3           sky130_fd_pr__pfet_01v8       2.4   1    4
-  mpxy          sky130_fd_pr__pfet_01v8       2     1    2
+  mp2           sky130_fd_pr__pfet_01v8       2.1   2    6
+  mp3           sky130_fd_pr__pfet_01v8       2.4   1    6
+  mpxy          sky130_fd_pr__pfet_01v8       2     1    6
   mp4           sky130_fd_pr__pfet_01v8_lvt   6     0.5  1
   mb4           sky130_fd_pr__pfet_01v8_lvt   1.5   0.5  1
   mb4b          sky130_fd_pr__pfet_01v8_lvt   1.3   4    1
@@ -80,7 +81,9 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
 }
 # (the tap diffusion keeps 0.3 um from the core's sides, so that its implant stays inside the 20 um)
+set y_taps {}
 proc hptap {y x1 x2} {
+    global y_taps; lappend y_taps $y
     ptap [expr {max($x1, 0.3)}] [expr {$y - 0.085}] [expr {min($x2, 19.7)}] [expr {$y + 0.085}]
     h m1 $y $x1 $x2 0.4
 }
@@ -123,6 +126,14 @@ proc gbar {inst {side top} {x1 {}} {x2 {}}} {
     if {$x1 ne {}} {set a [expr {min($a, $x1)}]}
     if {$x2 ne {}} {set b [expr {max($b, $x2)}]}
     h m1 $y $a $b 0.26
+}
+# a dummy finger's gate (finger k) onto its outer contact kc over its top or bottom pad (m1)
+proc dtie {inst k kc {side top}} {
+    global dev_y
+    set y [expr {$side eq "top" ? [padtop $inst] : [padbot $inst]}]
+    set yd [expr {$side eq "top" ? [lindex $dev_y($inst) 1] - 0.1 : [lindex $dev_y($inst) 0] + 0.1}]
+    rect m1 [expr {min([cx $inst $kc] - 0.115, [gx $inst $k])}] [expr {min($y, $yd) - 0.115}] \
+        [expr {max([cx $inst $kc] + 0.115, [gx $inst $k])}] [expr {max($y, $yd) + 0.115}]
 }
 # S/D contact k of inst onto the m2 track at y, the track running to x2 (an m3 track there: via2)
 proc sd {inst k y {x2 {}} {up 1}} {
@@ -181,12 +192,9 @@ v m1 [cx tmpi 0] 4.09 6.1 0.23
 # in one n-well (input pair, tail, current sources, cascodes). Side A (INP, OUTN, the lower branch) on
 # the left, side B mirrored on the right. Layers: m1 gate bars and S/D stripes, m2 S/D tracks in the rows
 # and stubs in the switch rows, m3 vertical net tracks and channel buses, m4 for the summing nodes, the
-# MIM top plates and the VDDA spine.
+# MIM top plates and the VDDA spine; VSS shields in m3 under the summing-node trunks and in m3 and m4 beside
+# them. Every matched row ends in dummies (Layout notes).
 load integrator
-# edge guard columns: substrate taps (VSS) up to the PMOS region
-set YPW 98.655
-ptap 0.215 0.2 0.385 $YPW
-ptap 19.615 0.2 19.785 $YPW
 
 # ---- MIM array, 4 columns x 4 rows of 3 x 3 um units, turned so that each unit's bottom-plate contact
 # strip lies north of its top plate. Rows (bottom to top): Cc (bottom plates on VSS, the low-impedance
@@ -337,8 +345,11 @@ bus LU $yb {12.3}; v3 12.3 $yb
 set yll1 $yb
 set yb [expr {$yb + 0.7}]
 bus P1 $yb {} P1
-pin P1L [expr {$C1 + 0.05}]
-pin P2L [expr {$C1 + 0.05}]
+# the DAC gates' and the VIN switches' pins: stubs 1.875 um long from their cells, alike in both channels, ending
+# clear of the RL/RU bus and the switch row below (a stub down to the channel's foot coupled P1L into RL and
+# P2L into RU)
+pin P1L [expr {$C1 + 2.2}]
+pin P2L [expr {$C1 + 2.2}]
 # T3: input and VMAX DAC switches: xsl_in xsl_max | xsu_max xsu_in (C2 buses below)
 set C2 [expr {$T2 + $TGH}]
 set T3 [expr {$C2 + 2.45}]
@@ -351,7 +362,7 @@ set yb [expr {$yb + 0.7}]
 bus LL $yb {7.7}; v3 7.7 $yb
 bus LU $yb {12.3}; v3 12.3 $yb
 set yll2 $yb
-foreach n {P2D P1H P2H P1D} {pin $n [expr {$C2 + 0.05}]}
+foreach n {P2D P1H P2H P1D} {pin $n [expr {$C2 + 1.5}]}
 # m4 links: Cs plates and VMIN between the channels
 v m4 5.4 $y3 $yrl1 0.4
 v m4 14.6 $y3 $yrl1 0.4
@@ -377,54 +388,61 @@ set ymr [expr {$yt - 0.21}]
 foreach {i k x} {xmr2 0 1.855 xmr2 1 9.145 xmr1 0 10.855 xmr1 1 18.145} {v12 [cx $i $k] $ymr}
 set y_vdda_mr [padtop xmr2]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR8: CMFB tail sinks, common centroid MS2A MS1A | MS1B MS2B, sources shared on VSS
-set yt [expr {$S + 0.6 + 3}]
-dev xmsa ms 5.42 $yt 1 0
-dev xmsb ms 14.58 $yt 1 0
-set y0 [expr {$yt - 3}]
-set yv [expr {$y0 + 0.33}]
-v1 [cx xmsa 1] $yv; v1 [cx xmsb 1] $yv; h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
-sd xmsb 2 [expr {$y0 + 0.93}] 9.145
-sd xmsa 2 [expr {$y0 + 1.53}] 18.145
-sd xmsa 0 [expr {$y0 + 2.13}] 1.855
-sd xmsb 0 [expr {$y0 + 2.13}] 10.855
-h m1 [padtop xmsa] 1.3 18.7 0.26
-v12 8.365 [padtop xmsa]
-set y_ibc0 [padtop xmsa]
-set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR7: CMFB pairs in common centroid, MN3 MN1 | MN2 MN4: pair 1 (MN1 on OUTP, MN2 on VCMO) in the middle,
-# pair 2 (MN3 on OUTN, MN4 on VCMO) on either side of it; each two-finger device shares its drain (X, CMC).
-# The CMFB bias diode MB0 is drawn as two halves (W 2 each) at the row's ends.
+# NR8: CMFB tail sinks and their bias diode in three rows, D MS2A MS1A D / D MB0 MB0 D / D MS1B MS2B D: the
+# pairs' sinks cross-coupled about MB0, each row ended by dummies (gate and outer contact on VSS), sources and
+# the dummies' outer sides on the VSS line; all gates on IB_CMFB
+set y_ibc {}
+foreach {row inst kind w} {a xmsa ms 3 m xmb0 mb0d 2 b xmsb ms 3} {
+    set yt [expr {$S + 0.6 + $w}]
+    dev $inst $kind 10.0 $yt 1 0
+    set y0 [expr {$yt - $w}]
+    set yv [expr {$y0 + 0.33}]
+    dtie $inst 0 0; dtie $inst 3 4
+    foreach k [expr {$row eq "m" ? {0 1 3 4} : {0 2 4}}] {v1 [cx $inst $k] $yv}
+    h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
+    h m1 [padtop $inst] [expr {[gx $inst 1] - 1.98}] [expr {[gx $inst 2] + 1.98}] 0.26
+    v12 8.365 [padtop $inst]
+    lappend y_ibc [padtop $inst]
+    if {$row eq "a"} {
+        sd $inst 1 [expr {$y0 + 0.93}] 1.855
+        sd $inst 3 [expr {$y0 + 1.53}] 18.145
+    } elseif {$row eq "b"} {
+        sd $inst 1 [expr {$y0 + 0.93}] 10.855
+        sd $inst 3 [expr {$y0 + 1.53}] 9.145
+    } else {
+        # MB0: diode, the drain between its two fingers up onto the gate bar
+        v m1 [cx $inst 2] [expr {$yt - 0.1}] [padtop $inst] 0.23
+        set y_ibl [expr {$y0 + 1.0}]
+    }
+    set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
+}
+v m3 8.365 [lindex $y_ibc 0] [lindex $y_ibc end]
+ctr 8.365 $y_ibl 0.1 0.1; label IB_CMFB c m3
+# NR7: CMFB pairs, D MN3 MN1 D | D MN2 MN4 D mirrored about the centre: pair 1 (MN1 on OUTP, MN2 on VCMO) in
+# the middle, pair 2 (MN3 on OUTN, MN4 on VCMO) outside it; each device pair shares its drain (X, CMC); the
+# dummies (gate and outer contact on VSS) end both halves
 set yt [expr {$S + 0.6 + 4}]
-dev xmb0l mb0h 4.275 $yt 1 0
-dev xmna mnq 8.4 $yt 1 0
-dev xmnb mnq 11.6 $yt 1 0
-dev xmb0r mb0h 15.725 $yt 1 0
+dev xmna mnq 6.5 $yt 1 0
+dev xmnb mnq 13.5 $yt 1 0
 set y0 [expr {$yt - 4}]
-sd xmna 1 [expr {$y0 + 0.2}] 16.0
-sd xmnb 1 [expr {$y0 + 0.8}] 2.7
-sd xmna 0 [expr {$y0 + 1.4}] 1.855
-sd xmnb 2 [expr {$y0 + 1.4}] 9.145
-sd xmna 2 [expr {$y0 + 2.0}] 18.145
-sd xmnb 0 [expr {$y0 + 2.6}] 10.855
+foreach i {xmna xmnb} {dtie $i 0 0; dtie $i 3 4}
+sd xmna 2 [expr {$y0 + 0.2}] 16.0
+sd xmnb 2 [expr {$y0 + 0.8}] 2.7
+sd xmna 1 [expr {$y0 + 1.4}] 1.855
+sd xmnb 3 [expr {$y0 + 1.4}] 9.145
+sd xmna 3 [expr {$y0 + 2.0}] 18.145
+sd xmnb 1 [expr {$y0 + 2.6}] 10.855
 set yv [expr {$y0 + 3.2}]
-v1 [cx xmb0l 1] $yv; v1 [cx xmb0r 0] $yv; h m2 $yv [cx xmb0l 1] [cx xmb0r 0]; v2 8.365 $yv
-set y_ibc1 $yv
-v1 [cx xmb0l 0] $yv; h m2 $yv 0.3 [cx xmb0l 0]; v1 0.3 $yv
-v1 [cx xmb0r 1] $yv; h m2 $yv [cx xmb0r 1] 19.7; v1 19.7 $yv
-# MB0 halves: diode connection, gate bar down onto the drain stripe
-set yg [padtop xmna]
-gbar xmb0l top {} [expr {[cx xmb0l 1] + 0.115}]; v m1 [cx xmb0l 1] $yt $yg 0.23
-gbar xmb0r top [expr {[cx xmb0r 0] - 0.115}]; v m1 [cx xmb0r 0] $yt $yg 0.23
+foreach i {xmna xmnb} {foreach k {0 4} {v1 [cx $i $k] $yv}}
+h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
 # pair gates: OUTN and OUTP from the trunks in m2 (OUTP above the VCMO via), VCMO (port) up in m3
-v1 [gx xmna 0] $yg; h m2 $yg $XON [gx xmna 0]; v2 $XON $yg
-v1 [gx xmna 1] $yg; v m2 [gx xmna 1] $yg [expr {$yg + 0.55}] 0.26
-h m2 [expr {$yg + 0.55}] [gx xmna 1] $XOP; v2 $XOP [expr {$yg + 0.55}]
-gbar xmnb; v12 11.6 $yg
-v m3 11.6 $yg [expr {$yg + 1.4}]
-ctr 11.6 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
-v m3 8.365 $y_ibc0 $y_ibc1
-ctr 8.365 [expr {$y0 - 0.6}] 0.1 0.1; label IB_CMFB c m3
+set yg [padtop xmna]
+v1 [gx xmna 1] $yg; h m2 $yg $XON [gx xmna 1]; v2 $XON $yg
+v1 [gx xmna 2] $yg; v m2 [gx xmna 2] $yg [expr {$yg + 0.55}] 0.26
+h m2 [expr {$yg + 0.55}] [gx xmna 2] $XOP; v2 $XOP [expr {$yg + 0.55}]
+h m1 $yg [expr {[gx xmnb 1] - 0.48}] [expr {[gx xmnb 2] + 0.48}] 0.26; v12 13.5 $yg
+v m3 13.5 $yg [expr {$yg + 1.4}]
+ctr 13.5 [expr {$yg + 1.2}] 0.1 0.1; label VCMO c m3
 # CMFB source tracks, from NR9 up to NR7
 v m3 1.855 $ymr [expr {$y0 + 1.4}]
 v m3 9.145 $ymr [expr {$y0 + 1.4}]
@@ -432,6 +450,7 @@ v m3 10.855 $ymr [expr {$y0 + 2.6}]
 v m3 18.145 $ymr [expr {$y0 + 2.0}]
 set y_x0 [expr {$y0 + 0.2}]
 set y_cmc0 [expr {$y0 + 0.8}]
+set y_sh0 [expr {$y0 + 2.55}]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
 # NR6: OTA NMOS cascodes MN2A / MN2B (mirrored) and the vcn bias stack MB6 / MB6B, all gates on vcn
 set yt [expr {$S + 0.6 + 4}]
@@ -454,8 +473,9 @@ v1 [cx xmb6b 1] $yv; h m2 $yv [cx xmb6b 1] 19.7; v1 19.7 $yv
 h m1 [padtop xmn2a] 1.9 18.1 0.26
 v12 4.0 [padtop xmn2a]
 set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
-# NR1..NR5: fold sinks MN1A/MN1B (L 3, four fingers a row, AABB / BBAA about the centre row) and the
-# MB0 family in the centre row (MB1 MB1 MB0 MB0 MB3): one gate line IB_OTA for all
+# NR1..NR5: fold sinks MN1A/MN1B (L 3, four fingers a row, D A A B B D / D B B A A D about the centre row,
+# each device owning one end) and the MB0 family in the centre row (D MB1 MB1 MB0 MB0 MB3 D): one gate line
+# IB_OTA for all
 set y_ib {}
 foreach r {1 2 3 4 5} {
     set yt [expr {$S + 0.6 + 4}]
@@ -488,6 +508,12 @@ foreach r {1 2 3 4 5} {
         v12 11.645 [padtop $i]
         lappend y_ib [padtop $i]
     }
+    # a dummy at each end (L 0.5: two more fingers of L 3 do not fit in 20 um) that shares the end contact's
+    # diffusion, gate over its top pad onto its outer contact, which the VSS line takes
+    set i [expr {$r == 3 ? "xmb01" : "xmn1_$r"}]
+    dev ${i}_dl mnd [expr {[cx $i 0] - 0.395}] $yt 1 0
+    dev ${i}_dr mnd [expr {[cx $i end] + 0.395}] $yt 1 0
+    foreach {d k} [list ${i}_dl 0 ${i}_dr 1] {dtie $d 0 $k; v1 [cx $d $k] $yv}
     h m2 $yv 0.3 19.7; v1 0.3 $yv; v1 19.7 $yv
     set S [expr {$yt + 0.95}]; hptap $S 0.2 19.8
 }
@@ -495,29 +521,57 @@ v m3 11.645 [lindex $y_ib 0] [lindex $y_ib end]
 ctr 11.645 [expr {[lindex $y_ib 2] + 0.8}] 0.1 0.1; label IB_OTA c m3
 
 # ---------------------------------------------------------------- PMOS region (one n-well, VDDA taps)
-set YNW [expr {$S + 0.63}]
+# edge guard columns: substrate taps (VSS) up to the NMOS region's last tap strip
+set YPW [expr {$S - 0.6}]
+ptap 0.215 0.2 0.385 $YPW
+ptap 19.615 0.2 19.785 $YPW
+# the bias tracks leave the NMOS region's sides here, between its last tap strip and the n-well, CMC and X in m2
+# at y_ja to 8.65 and 11.35, vcn and vcp at y_jb to 5.9 and 14.935: in the PMOS region every track that passes the
+# input pair crosses both gate bars
+set y_ja [expr {$S + 0.3}]; set y_jb [expr {$S + 0.9}]
+set YNW [expr {$S + 1.13}]
 set S [expr {$YNW + 0.5}]
 hntap $S 0.2 19.8
-# PR1: input pair M1 (A, INP) / M2 (B, INN), one row A B B A A B B A with the tail between the fingers;
-# A gates joined over their top pads, B gates under their bottom pads, so the INP and INN bars mirror
-set yt [expr {$S + 0.6 + 0.49 + 6}]
+# PR1: input pair M1 (A, INP) / M2 (B, INN) with dummies (D), one row of 12 fingers D A B B A D D B A A B D:
+# dummies take both ends and the middle, each device has one finger beside an end dummy and one beside a middle
+# dummy, and the row turned by 180 degrees about its centre swaps A and B (common centroid). Contacts: VDDA 0 6
+# 12 (the dummies' outer sides), fa 1 5 9, tail 2 4 8 10, fb 3 7 11; the dummies' gates join their VDDA contacts
+# over both pads and go to both tap strips. INP joins the A gates over their top pads, INN the B gates under
+# their bottom pads; the tap strips lie 1.09 um from the diffusion on both sides, so that the two bars, like the
+# fa and fb lines (1.5 um from either edge, the tail between), are the same picture turned. Each bar runs on past
+# the other device's outer gate (INP to 15.4, INN from 4.6), so that a track that crosses one crosses both
+# (the tap strips on both sides carry m2 over their m1, so that past each bar lies the same VDDA line)
+set yt [expr {$S + 1.09 + 6}]
 dev xm12 m12 10.0 $yt 1 1
 set y0 [expr {$yt - 6}]
-foreach k {1 3 5 7} {v1 [cx xm12 $k] [expr {$y0 + 0.7}]}
-h m2 [expr {$y0 + 0.7}] [cx xm12 1] [cx xm12 7]; v2 9.35 [expr {$y0 + 0.7}]
-set y_tail0 [expr {$y0 + 0.7}]
-foreach k {0 4 8} {v1 [cx xm12 $k] [expr {$y0 + 1.9}]}
-h m2 [expr {$y0 + 1.9}] [cx xm12 0] [cx xm12 8]; v2 6.71 [expr {$y0 + 1.9}]
-foreach k {2 6} {v1 [cx xm12 $k] [expr {$y0 + 3.1}]}
-h m2 [expr {$y0 + 3.1}] [cx xm12 2] 13.29; v2 13.29 [expr {$y0 + 3.1}]
-set y_fa1 [expr {$y0 + 1.9}]; set y_fb1 [expr {$y0 + 3.1}]
-foreach k {0 3 4 7} {v1 [gx xm12 $k] [padtop xm12]}
-h m2 [padtop xm12] $XJP [gx xm12 7]; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
-v m4 $XIP [expr {$y1 - 0.25}] [expr {[padtop xm12] + 0.2}] 0.3
-foreach k {1 2 5 6} {v1 [gx xm12 $k] [padbot xm12]}
-h m2 [padbot xm12] [gx xm12 1] $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
-v m4 $XIN [expr {$y1 - 0.25}] [expr {[padbot xm12] + 0.2}] 0.3
-set S [expr {$yt + 0.91}]; hntap $S 0.2 19.8
+set Sn [expr {$yt + 1.09}]
+foreach {k a b} {0 0 0 6 5 6 12 11 11} {
+    foreach y [list [padtop xm12] [padbot xm12]] {
+        set ys [expr {$y > $yt ? $Sn : $S}]
+        set yd [expr {$y > $yt ? $yt - 0.1 : $y0 + 0.1}]
+        rect m1 [expr {min([cx xm12 $k] - 0.115, [gx xm12 $a])}] [expr {min($y, $yd) - 0.115}] \
+            [expr {max([cx xm12 $k] + 0.115, [gx xm12 $b])}] [expr {max($y, $yd) + 0.115}]
+        v m1 [cx xm12 $k] $y $ys 0.23
+    }
+}
+foreach k {1 5 9} {v1 [cx xm12 $k] [expr {$y0 + 1.5}]}
+h m2 [expr {$y0 + 1.5}] [cx xm12 1] [cx xm12 9]; v2 6.71 [expr {$y0 + 1.5}]
+foreach k {2 4 8 10} {v1 [cx xm12 $k] [expr {$y0 + 3}]}
+h m2 [expr {$y0 + 3}] [cx xm12 2] [cx xm12 10]; v2 9.35 [expr {$y0 + 3}]
+set y_tail0 [expr {$y0 + 3}]
+foreach k {3 7 11} {v1 [cx xm12 $k] [expr {$y0 + 4.5}]}
+h m2 [expr {$y0 + 4.5}] [cx xm12 3] [cx xm12 11]; v2 13.29 [expr {$y0 + 4.5}]
+set y_fa1 [expr {$y0 + 1.5}]; set y_fb1 [expr {$y0 + 4.5}]
+foreach k {1 4 8 9} {v1 [gx xm12 $k] [padtop xm12]}
+h m2 [padtop xm12] $XJP 15.4; v23 $XJP [padtop xm12]; h m4 [padtop xm12] [expr {$XIP - 0.15}] $XJP 0.4
+foreach k {2 3 7 10} {v1 [gx xm12 $k] [padbot xm12]}
+h m2 [padbot xm12] 4.6 $XJN; v23 $XJN [padbot xm12]; h m4 [padbot xm12] $XJN [expr {$XIN + 0.15}] 0.4
+# the summing-node trunks end level, INN's a little above its bar, so that both are the same length
+set y_in1 [expr {[padtop xm12] + 0.2}]
+v m4 $XIP [expr {$y1 - 0.25}] $y_in1 0.3
+v m4 $XIN [expr {$y1 - 0.25}] $y_in1 0.3
+foreach y [list $S $Sn] {h m2 $y 0.3 19.7 0.4; foreach x {0.485 10.0 19.515} {v1 $x $y}}
+set S $Sn; hntap $S 0.2 19.8
 # PR2, PR3: tail MT (8 fingers over two rows) with MB2 (vbp diode) in the first and MB5 (vcn) in the
 # second, all gates on vbp
 set yt [expr {$S + 0.6 + 4}]
@@ -540,46 +594,56 @@ h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
 foreach k {2 4} {v1 [cx xmt2 $k] [expr {$y0 + 1.6}]}
 h m2 [expr {$y0 + 1.6}] [cx xmt2 2] [cx xmt2 4]; v2 9.35 [expr {$y0 + 1.6}]
 set y_tail1 [expr {$y0 + 1.6}]
-sd xmt2 0 [expr {$y0 + 2.8}] 4.0
+sd xmt2 0 [expr {$y0 + 2.8}] 5.9
 set y_vcn1 [expr {$y0 + 2.8}]
 gbar xmt2; v12 5.065 [padtop xmt2]
-v m3 9.35 $y_tail0 $y_tail1
+# (the tail track also runs down past INN's bar to the tap strip, so that it crosses both bars)
+v m3 9.35 [expr {[padbot xm12] - 0.77}] $y_tail1
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR4: current sources MP2A / MP2B, A B B A (W 4.2 as two fingers of 2.1), gates on vbp
+# PR4: current sources MP2A (A) / MP2B (B) with dummies, D A A B B D (W 4.2 as two fingers of 2.1 each): each
+# device has one finger beside an end dummy; contacts VDDA 0 1 3 5 6 (the dummies wholly on VDDA), pa 2, pb 4;
+# gates on vbp
 set yt [expr {$S + 0.6 + 2.1}]
 dev xmp2 mp2 10.0 $yt 1 0
 set y0 [expr {$yt - 2.1}]
-foreach k {1 3} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
+dtie xmp2 0 0; dtie xmp2 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
 h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
-foreach k {0 4} {v1 [cx xmp2 $k] [expr {$y0 + 0.9}]}
-h m2 [expr {$y0 + 0.9}] [cx xmp2 0] [cx xmp2 4]; v2 7.42 [expr {$y0 + 0.9}]
+sd xmp2 2 [expr {$y0 + 0.9}] 7.42
 set y_pa0 [expr {$y0 + 0.9}]
-sd xmp2 2 [expr {$y0 + 1.5}] 12.58
+sd xmp2 4 [expr {$y0 + 1.5}] 12.58
 set y_pb0 [expr {$y0 + 1.5}]
-gbar xmp2 top 4.9; v12 5.065 [padtop xmp2]
-v m3 5.065 $y_vbp0 [padtop xmp2]
+h m1 [padtop xmp2] [expr {[gx xmp2 1] - 0.98}] [expr {[gx xmp2 4] + 0.98}] 0.26
+v m3 5.065 $y_vbp0 [padtop xmp2]; h m3 [padtop xmp2] 4.875 [gx xmp2 1]; v12 [gx xmp2 1] [padtop xmp2]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR5: CM control devices MP3A / MP3B (A B B A, W 4.8 as two fingers of 2.4) on CMC, with the CMFB
-# loads MPY (CMC diode, left) and MPX (X diode, right)
+# PR5: CM control devices MP3A (A) / MP3B (B) with dummies, D A A B B D (W 4.8 as two fingers of 2.4 each), as
+# PR4, gates on CMC
 set yt [expr {$S + 0.6 + 2.4}]
 dev xmp3 mp3 10.0 $yt 1 0
-dev xmpy mpxy 4.5 $yt 1 0
-dev xmpx mpxy 15.5 $yt 1 0
-set y0 [expr {$yt - 2.0}]
-set yv [expr {$y0 + 0.3}]
-foreach i {xmp3 xmp3 xmpy xmpy xmpx xmpx} k {1 3 0 2 0 2} {v1 [cx $i $k] $yv}
-h m2 $yv 0.3 19.7; v1 0.485 $yv; v1 19.515 $yv
-v12 [cx xmp3 0] [expr {$y0 + 0.9}]; v1 [cx xmp3 4] [expr {$y0 + 0.9}]
-h m2 [expr {$y0 + 0.9}] [cx xmp3 0] [cx xmp3 4]
-sd xmp3 2 [expr {$y0 + 1.5}] 12.58
-sd xmpy 1 [expr {$y0 + 1.5}] 2.7
-sd xmpx 1 [expr {$y0 + 1.5}] 16.0
-set yg [padtop xmp3]
-h m1 $yg 2.5 [expr {[gx xmp3 3] + 0.48}] 0.26
-v12 2.7 $yg
-gbar xmpx; v12 16.0 $yg
-v m3 2.7 $y_cmc0 $yg
-v m3 16.0 $y_x0 $yg
+set y0 [expr {$yt - 2.4}]
+dtie xmp3 0 0; dtie xmp3 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmp3 $k] [expr {$y0 + 0.3}]}
+h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
+sd xmp3 2 [expr {$y0 + 0.9}] 7.42
+sd xmp3 4 [expr {$y0 + 1.5}] 12.58
+h m1 [padtop xmp3] [expr {[gx xmp3 1] - 0.48}] [expr {[gx xmp3 4] + 0.48}] 0.26
+v12 8.65 [padtop xmp3]
+set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
+# PR5b: the CMFB loads MPY (Y, CMC diode) / MPX (X, X diode) with dummies, D Y Y X X D; contacts VDDA 0 1 3 5 6,
+# CMC 2, X 4; each pair of gates joined over its top pads and down onto its drain between them
+set yt [expr {$S + 0.6 + 2}]
+dev xmpxy mpxy 10.0 $yt 1 0
+set y0 [expr {$yt - 2}]
+dtie xmpxy 0 0; dtie xmpxy 5 6
+foreach k {0 1 3 5 6} {v1 [cx xmpxy $k] [expr {$y0 + 0.3}]}
+h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
+foreach {k1 k2 kd x} {1 2 2 8.65 3 4 4 11.35} {
+    h m1 [padtop xmpxy] [expr {[gx xmpxy $k1] - 0.48}] [expr {[gx xmpxy $k2] + 0.48}] 0.26
+    v m1 [cx xmpxy $kd] [expr {$yt - 0.1}] [padtop xmpxy] 0.23
+    v12 $x [padtop xmpxy]
+}
+v m3 8.65 $y_ja [padtop xmpxy]
+v m3 11.35 $y_ja [padtop xmpxy]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR6: PMOS cascodes MP4A / MP4B (mirrored, outputs outermost) and the vcp bias stack MB4B / MB4,
 # all gates on vcp
@@ -598,9 +662,9 @@ set y_pab1 [expr {$y0 + 1.2}]
 set yv [expr {$yt - 0.7}]
 v1 [cx xmb4b 0] $yv; h m2 $yv 0.3 [cx xmb4b 0]; v1 0.485 $yv
 h m1 $yv [cx xmb4b 1] [cx xmb4 0] 0.23
-v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 17.5; v2 17.5 $yv
+v1 [cx xmb4 1] $yv; h m2 $yv [cx xmb4 1] 14.935; v2 14.935 $yv
 h m1 [padtop xmp4a] 1.9 18.4 0.26
-v12 17.5 [padtop xmp4a]
+v12 14.935 [padtop xmp4a]
 set y_vcp1 [padtop xmp4a]
 v m3 7.42 $y_pa0 $y_pab1
 v m3 12.58 $y_pb0 $y_pab1
@@ -613,11 +677,30 @@ ntap 19.43 [expr {$YNW + 0.5}] 19.6 $S
 # ---- long OTA tracks
 v m3 6.71 $y_fab0 $y_fa1
 v m3 13.29 $y_fab0 $y_fb1
-v m3 4.0 $y_vcn0 $y_vcn1
-v m3 17.5 $y_vbp0 $y_vcp1
+v m3 4.0 $y_vcn0 $y_jb; h m2 $y_jb 4.0 5.9 0.26; v2 4.0 $y_jb; v2 5.9 $y_jb; v m3 5.9 $y_jb $y_vcn1
+v m3 17.5 $y_vbp0 $y_jb; h m2 $y_jb 14.935 17.5 0.26; v2 17.5 $y_jb; v2 14.935 $y_jb; v m3 14.935 $y_jb $y_vcp1
+v m3 2.7 $y_cmc0 $y_ja; h m2 $y_ja 2.7 8.65 0.26; v2 2.7 $y_ja; v2 8.65 $y_ja
+v m3 16.0 $y_x0 $y_ja; h m2 $y_ja 11.35 16.0 0.26; v2 16.0 $y_ja; v2 11.35 $y_ja
 # output trunks above the array
 v m3 $XON $C0 $y_out1 0.38
 v m3 $XOP $C0 $y_out1 0.38
+# VSS shields in m3 under the summing-node trunks, from the first channel's INP/INN bus to the trunks' ends: the
+# trunks see VSS below them, not the n-wells, the VDDA rails or the bias tracks; tied to the switch rows' VSS
+# rails and the first NMOS tap strip (no m2 crosses there)
+rect m3 0.74 [expr {$yin0 - 0.23}] 1.05 [expr {$y_in1 + 0.5}]
+rect m3 18.95 [expr {$yin0 - 0.23}] 19.26 [expr {$y_in1 + 0.5}]
+foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lindex $y_taps 2]] {
+    v12 1.0 $y; v12 19.0 $y
+}
+# and VSS shields in m3 and m4 between the trunks and the bias tracks at their sides (CMC and vcn, X and vcp)
+# from the CMFB pairs' row, above the CMFB source tracks, to the n-well (an m3 shield alone leaves the path over
+# it from the m4 trunk to the m3 tracks), tied to two tap strips
+foreach {x1 x2} {1.5 1.95 18.05 18.5} {
+    foreach layer {m3 m4} {rect $layer $x1 $y_sh0 $x2 [expr {$YNW + 0.5}]}
+}
+foreach y [list [lindex $y_taps 8] [lindex $y_taps 11]] {
+    foreach x {1.725 18.275} {v12 $x $y; ctr $x $y 0.16 0.16; sky130::via3_draw}
+}
 
 # ---- VDDA spine (m4, x = 10): the switch rows' n-well rails, the MR gates and the PMOS region
 v m4 10.0 [expr {$T1 + 6.1}] $S 0.4
