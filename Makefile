@@ -85,7 +85,7 @@ test: all logic-test
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)
 SIM := signoff sim
-.PHONY: rows column r3 ron noise noise-known draws design-runs plots crossings mismatch
+.PHONY: rows column r3 ron noise noise-known draws design-runs plots crossings mismatch refload
 # the main job: the whole column on transistors converting three rows at typical, each word beside its ideal
 rows: all
 	$(SIM) signoff/altcolsd.toml rows --corner tt --out build/runs/rows -j 1
@@ -116,6 +116,11 @@ ron: all
 # amplifier, a resistor's 4kTR as its input noise); fails when a figure is more than 3% off
 noise-known: all
 	$(SIM) benches/design.toml noise_known --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/runs/noise_known -j 1
+
+# design review U8: one column at the far end of a shared reference line with 999 columns as a switched load,
+# the word's ideal at the reference buffer, over the line's resistance (benches/refload.sp, at tt)
+refload: all
+	$(SIM) benches/design.toml refload --corner tt --at r_line=0.01,3,10,30 --out build/runs/refload -j 4
 
 # design review T1: input-referred noise per sample (the OTA's term and kT/Cs) at every corner, for the model
 noise: all

@@ -12,13 +12,18 @@ rsup_d vddd_src VDDD 1
 vsup_pix VPIX 0 dc 3.3
 vsup_bg VBG 0 dc {vdd}
 * ---- references
-* VMAX, VMIN: 1.25 V and 0.55 V through 100 Ohm, 1 pF of reference line at the macro
+* VMAX, VMIN: 1.25 V and 0.55 V from a reference buffer (an ideal source behind r_out; its output nodes VMAXB and
+* VMINB) through r_line of reference line, with c_line of line at the macro: 100 Ohm and 1 pF in every bench but
+* benches/refload.sp, which sets them for a whole array
+.param r_out=1m r_line=100 c_line=1p
 vref_max vmax_src 0 dc {vmax_v}
-rref_max vmax_src VMAX 100
-cref_max VMAX 0 1p
+rout_max vmax_src VMAXB {r_out}
+rref_max VMAXB VMAX {r_line}
+cref_max VMAX 0 {c_line}
 vref_min vmin_src 0 dc {vmin_v}
-rref_min vmin_src VMIN 100
-cref_min VMIN 0 1p
+rout_min vmin_src VMINB {r_out}
+rref_min VMINB VMIN {r_line}
+cref_min VMIN 0 {c_line}
 * ---- clock
 * logic inputs (CLK, ROW, PD) swing 0..{vddd} with 1 ns edges through 100 Ohm; the first CLK rise is at 10 ns,
 * CLK period 100 ns, 50% duty
