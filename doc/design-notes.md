@@ -241,6 +241,49 @@ corner named) unless a note says otherwise.
    CPU-minutes and 76 minutes, over the 200 CPU-minutes CI must keep to; it stays open in signoff/pending.
    The ten rows of whole-column simulation that the locked rows ask for are the floor at this cost a row.
 
+## benches on the drawn core (design review U1, U2, U8)
+
+1. psrr on the drawn core missed its row. Symptom: benches/psrr.sp as a transient of the extracted integrator
+   held in phi1 (the bias cell on the same VDDA, 10 mV of 10 kHz ripple) read 44.9 to 50.9 dB over the 20
+   fixed-seed samples at tt, 19 under 50 dB, where the same deck on the schematic reads 54.6 dB worst and the
+   old schematic network 54.7 dB. Cause: the layout coupled VDDA, CMC and vbp into INP 1.37 fF more than into
+   INN (design review U1). Fix, attempt 1: the core redrawn with INP and INN as mirror images over VSS shields
+   (doc/layout.md): 0.118 fF, and 49.2 to 83.1 dB (2 of 20 under 50). What is left is mismatch: VCMO = VDDA/2
+   carries half the ripple onto the outputs' common mode (psrr_cm_db 5.7 dB), and the summing nodes' unequal
+   capacitance turns it differential; in the worst sample a quiet VCMO (a bench source in place of the bias
+   cell's) reads 56.4 dB. The row stays in signoff/pending until VCMO follows VDDA at DC but not at 10 kHz.
+2. The transient psrr deck's first runs gave no figure: `meas ... par('...')` inside .control is not an
+   expression there (no such vector as par(...)); a `meas find ... at=210u` at the record's last point found
+   nothing; and `echo $&drift_mv` after `linearize` failed, because linearize makes a new current plot. Fix:
+   vectors made with let, the record run to 212 us, the drift printed before linearize.
+3. A transient ripple read from a plain Fourier sum would count the held outputs' slow leakage drift as
+   ripple. Fix: each trace's 10 kHz part is read from its time derivative, whose projections on sine and cosine
+   over whole periods drop a constant slope exactly (benches/inc/psrr_measure.inc; tests/test_psrr_measure.py:
+   40 dB and 26.02 dB read within 0.05 dB, a share twice as large 6.02 dB lower in either phase, a drift 20 and
+   250 times the ripple's share changes nothing, a missing node fails).
+4. The loop benches could not see the drawn core: its loops close inside the cell (OUTP, Ci, INN, the OTA), and
+   the stb, ota_dc and noise decks built schematic networks with 10 fF wire estimates (review U2). Fix:
+   tools/probe.py copies the corner's integrator (extracted, or the schematic with --schematic) as
+   integrator_probe, with the OTA's output devices moved onto OUTP_O and OUTN_O and the summing nodes brought
+   out; benches/blockbench.py runs stb.sp and noise.sp on it, and the model bench its ota_dc and noise decks.
+5. tools/probe.py first found no tgate devices in the schematic netlist. Cause: xschem writes parameters such
+   as ad='int((nf+1)/2) * W/nf * 0.29' with spaces inside the quotes, and the parser took every word without
+   '=' for a node. Fix: an instance's nodes and model are the words before its first parameter.
+6. The noise referral named the four switches of the schematic phi2 network; the extraction numbers its devices.
+   Fix: the referral sums the noise of the devices the deck names in the variable noise_switches: phi2.inc its
+   four, tools/probe.py every device whose channel touches a Cs plate of the drawn core (20, both halves of ten
+   transmission gates). noise_known still reads the hand answer within -1.31% at tt.
+7. The drawn core's output common mode sits 58 to 105 mV above VCMO at the five corners (the stb bench's
+   operating point on the extraction; the schematic holds it within 20 mV). Cause, measured at tt: the OTA's CM
+   control devices MP3A/B are one 4.8 um finger in the schematic and two 2.4 um fingers in the layout, and the
+   kit's narrow finger carries a different current; merging the extracted fingers moved the output CM from 0.967
+   to 0.927 V (schematic 0.931 V) in the same operating point. The DDA's gain from the output CM to CMC is low,
+   so a CMC shift becomes an output CM error.
+8. The reference-load bench's 999 columns drew 0.19 uA where 66 uA was due. Cause: the kit's cap_mim_m3_1
+   takes its multiplier as m (its own mult enters only the mismatch term), so MF=999 drew one unit. Fix: m and
+   mult. At a level of 0.48 the word then did not move with 10 Ohm of line (662 uV on each reference): the drops
+   on VMAX and VMIN cancel near mid-scale; the bench now converts at 0.211, where x (1 - x)(1 - 2x) is largest.
+
 ## decimator bench and sweep around the model (tb_dec, tb_sweep)
 
 1. WORD unknown at the bench's first look (35 ns). Cause: PD was high from time 0 by its declaration, which
