@@ -1,5 +1,5 @@
 * agree: the modulator alone on transistors converting three DC levels, for the model's agreement
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * the column's testbed: supplies with 50 mV peak-to-peak 10 kHz ripple on VDDA, references, CLK (rises at
 * 10 ns + n 100 ns), IBIAS and the pixel replica that drives VIN
 .include inc/testbed.inc

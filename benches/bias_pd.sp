@@ -1,6 +1,6 @@
 * bias_pd: bias cell in power-down, then two wake-ups (restart after a second PD pulse)
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 
 * VDDA steady at {vdd}
 vsup vsup 0 {vdd}

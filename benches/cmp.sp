@@ -1,6 +1,6 @@
 * cmp: comparator decision time, decision errors and supply current
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 
 vsup vdda 0 {vdd}
 vlog vlog 0 {vdd}

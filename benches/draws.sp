@@ -1,6 +1,6 @@
 * draws: the kit's mismatch spread of one device drawn three ways
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 .param mc_mm_switch=1
 * an OTA fold sink (nfet_01v8, 8 x 2/4 um) in weak-to-moderate inversion, drawn as m=8 (one instance,
 * the kit's mismatch term divided by sqrt(l w mult)), as one device of 8 fingers and its whole width,

@@ -1,6 +1,6 @@
 * headroom: OTA output devices at full swing, biased by the bias cell
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * vsw: the integrator's full swing, OUTP - OUTN = +/-(2 Cs/Ci)(VMAX - VMIN) = +/-0.35 V at g = 1/4;
 * vtrough: VDDA is the corner's supply less 25 mV, the trough of the bench's 50 mV peak-to-peak ripple
 .param vsw=0.35 vtrough=0.025 vsgn=1 vback=0

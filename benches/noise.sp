@@ -1,6 +1,6 @@
 * noise: input-referred noise per sample of the drawn core (estimate)
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 vdda vdda 0 {vdd}
 * bias from the bias cell, as in the column: IBIAS 2 uA from a kit PMOS mirror on its own bench supply
 * (testbed.inc's), PD low, ICOL on the column line VIN

@@ -1,6 +1,6 @@
 * noise_known: the noise referral on a case with a hand-computed answer
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 vdda vdda 0 {vdd}
 .include inc/phi2.inc
 * A noiseless amplifier with a resistor's 4kTR in place of the OTA's input noise: a side, rn in series

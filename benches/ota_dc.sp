@@ -1,6 +1,6 @@
 * ota_dc: the drawn core's OTA, DC gain, offset and output swing for the modulator model
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * vsw: the differential output that the bench servo holds; the model takes the gain at 0 and at the integrator's
 * full swing (+/-(2 Cs/Ci)(VMAX - VMIN) = +/-0.35 V at g = 1/4), and the swing's limit from a target past the rails
 .param vsw=0 vback=0

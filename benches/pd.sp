@@ -1,5 +1,5 @@
 * pd: analog power-down current of one altcolsd column, clock stopped
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * the column is placed here, not by inc/column.inc, as its CLK pin sits on a stopped clock; the references
 * and the pixel stay on
 .include inc/testbed.inc

@@ -1,6 +1,6 @@
 * phases: non-overlap, delays, DAC gating and current of the phase generator
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 
 vsup  vdda  0 {vdd}
 vlsup vlsup 0 {vdd}

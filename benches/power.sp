@@ -1,5 +1,5 @@
 * power: analog active current of one altcolsd column over one row
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * as the column bench (testbed.inc: 50 mV peak-to-peak 10 kHz ripple on VDDA)
 .include inc/column.inc
 * the pixel at 0.618 of the span

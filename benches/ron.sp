@@ -1,6 +1,6 @@
 * ron: on-resistance of the tgate switch against VIN, and its off leakage
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 
 vsup vdda 0 {vdd}
 vss  vss  0 0

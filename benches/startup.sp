@@ -1,6 +1,6 @@
 * startup: bias start-up on a slow supply ramp and a fast supply edge
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 .param tramp=10u tedge=10n
 
 * One bias cell with its loads, fed from the supply source node vsrc through 2 Ohm. Currents are taken

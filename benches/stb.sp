@@ -1,6 +1,6 @@
 * stb: loop gains of the drawn core's differential and common-mode loops (Tian's double injection)
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * two .ac runs: voltage injection (kv=1) and current injection (ki=1)
 .param kv=1 ki=0
 

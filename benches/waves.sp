@@ -1,5 +1,5 @@
 * waves: integrator outputs and BIT over a few cycles
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * as the column bench (ripple on VDDA)
 .include inc/column.inc
 * pixel at 0.618 of the span
