@@ -5,11 +5,16 @@ import argparse
 import bisect
 import math
 import sys
+from array import array
 
 BITS = 16
 READ_DELAY = 20e-9          # WORD is stable from READY's rise; read it a little later
 WINDOW_CYCLES = 512
 READY_AFTER_FIRST = 511.5   # FIRST rises on the window's first CLK rise, READY on its last CLK fall
+# VIN, VMAX and VMIN are read this long before each P1D and P2D fall: P1 and P2 open about 1 ns before them (the
+# right plate first) and kick the reference lines by up to 2.4 mV for about 1 ns (the step bench at tt, extracted
+# core); a pin is read at its level as that edge meets it, not in the kick the column itself makes
+READ_LEAD = 5e-9
 
 
 class DecodeError(Exception):
@@ -17,29 +22,42 @@ class DecodeError(Exception):
 
 
 def read_table(path, equal_times=False):
-    """{column name in lower case: list of floats} from a wrdata file with one time column and a header. Time must
-    rise; with equal_times, a time may repeat (the solver's own points, printed to 10 fs, can fall on one value)."""
+    """{column name in lower case: array of floats} from a wrdata file with one time column and a header. Time must
+    rise; with equal_times, a time may repeat (the solver's own points, printed to 10 fs, can fall on one value).
+    The file is read a line at a time into arrays of doubles: a whole-column record at the solver's points holds
+    some 10^7 numbers."""
     try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
+        stream = open(path)
     except OSError as error:
         raise DecodeError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise DecodeError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise DecodeError(f"{path} line {number}: {len(words)} fields, header has {len(names)}")
+    names, data, rows = None, None, 0
+    with stream:
         try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise DecodeError(f"{path} line {number}: not a number: {' '.join(words)[:80]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DecodeError(f"{path} line {number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns.get(names[0])
+            for number, line in enumerate(stream, start=1):
+                words = line.split()
+                if not words:
+                    continue
+                if names is None:
+                    names = [name.lower() for name in words]
+                    data = [array("d") for _ in names]
+                    continue
+                if len(words) != len(names):
+                    raise DecodeError(f"{path} line {number}: {len(words)} fields, header has {len(names)}")
+                try:
+                    values = [float(word) for word in words]
+                except ValueError:
+                    raise DecodeError(f"{path} line {number}: not a number: {' '.join(words)[:80]}") from None
+                if not all(math.isfinite(value) for value in values):
+                    raise DecodeError(f"{path} line {number}: not finite")
+                for values_of, value in zip(data, values):
+                    values_of.append(value)
+                rows += 1
+        except (OSError, UnicodeDecodeError) as error:
+            raise DecodeError(f"cannot read {path}: {error}") from None
+    if rows < 2:
+        raise DecodeError(f"{path} holds no data")
+    columns = dict(zip(names, data))
+    time = data[0]
     if any(later < earlier or (later == earlier and not equal_times) for earlier, later in zip(time, time[1:])):
         raise DecodeError(f"{path}: time does not rise")
     columns["time"] = time
@@ -74,19 +92,63 @@ def value_at(time, values, when):
     return values[at - 1] + share * (values[at] - values[at - 1])
 
 
-def average(time, values, start, stop):
-    """Time average of values over [start, stop] (trapezoids, ends interpolated)."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise DecodeError(f"the window {start:.4g}..{stop:.4g} s is not inside the table")
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(time, values, stop)))
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (stop - start)
+def falling_edges(time, values, level):
+    """Times where values cross level downwards, interpolated."""
+    return rising_edges(time, [-value for value in values], -level)
 
 
-# The table is written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) and holds at least
-# the columns time, v(vddd), v(vin), v(vmax), v(vmin), v(ready), v(xdut.first) and v(word0) .. v(word15).
+def coefficient(n):
+    """The decimator's weight of cycle n of the window (coef_gen's triangular window: two 256-sample boxcars)."""
+    if n < 256:
+        return n + 1
+    if n < 511:
+        return 511 - n
+    return 0
+
+
+FULL_SCALE = sum(coefficient(n) for n in range(WINDOW_CYCLES))   # 65536: an all-ones window; WORD saturates at 65535
+
+
+def first_after(edges, after, before):
+    """The first of the sorted edges in [after, before), or None."""
+    at = bisect.bisect_left(edges, after)
+    return edges[at] if at < len(edges) and edges[at] < before else None
+
+
+def window_ideal(table, start, period, level):
+    """The ideal word of the window that starts at start (FIRST's rise): the decimator's coefficients applied to
+    (VIN - VMIN) / (VMAX - VMIN) as the integrator samples it. Cycle n runs from start + n period; in it the upper
+    branch's Cs samples VIN when P1D falls (phi1's left plate opens) and the lower branch's when P2D next falls
+    (phi2's, just after the next CLK rise); the pins are read READ_LEAD before each of the two, VMAX and VMIN
+    with VIN, and the cycle's value is the mean of its two samples. The sum is scaled as the logic scales its
+    accumulator: sum(COEF) = 65536, so a DC level x reads 65536 x, clipped to 0..65535 as WORD saturates."""
+    time = table["time"]
+    vin, vmax, vmin = (column(table, name) for name in ("vin", "vmax", "vmin"))
+    p1d_falls = falling_edges(time, column(table, "xdut.xmod.p1d"), level)
+    p2d_falls = falling_edges(time, column(table, "xdut.xmod.p2d"), level)
+    total = 0.0
+    for n in range(WINDOW_CYCLES):
+        weight = coefficient(n)
+        if weight == 0:
+            continue
+        begin = start + n * period
+        upper = first_after(p1d_falls, begin, begin + period)
+        if upper is None:
+            raise DecodeError(f"no P1D fall in cycle {n} of the window from {start:.6g} s")
+        lower = first_after(p2d_falls, upper, upper + period)
+        if lower is None:
+            raise DecodeError(f"no P2D fall after P1D's in cycle {n} of the window from {start:.6g} s")
+        share = []
+        for t in (upper - READ_LEAD, lower - READ_LEAD):
+            low = value_at(time, vmin, t)
+            share.append((value_at(time, vin, t) - low) / (value_at(time, vmax, t) - low))
+        total += weight * (share[0] + share[1]) / 2
+    return min(max(total * 65536 / FULL_SCALE, 0.0), 65535.0)
+
+
+# The table is written by ngspice's wrdata (with `set wr_singlescale` and `set wr_vecnames`) at the solver's own
+# points and holds at least the columns time, v(vddd), v(vin), v(vmax), v(vmin), v(ready), v(xdut.first),
+# v(xdut.xmod.p1d), v(xdut.xmod.p2d) and v(word0) .. v(word15).
 def decode(table, period):
     """[(word, ideal)] for each READY pulse."""
     time = table["time"]
@@ -107,12 +169,8 @@ def decode(table, period):
         cycles = (ready - start) / period
         if abs(cycles - READY_AFTER_FIRST) > 0.1:
             raise DecodeError(f"READY at {ready:.4g} s comes {cycles:.2f} periods after FIRST, not {READY_AFTER_FIRST}")
-        stop = start + WINDOW_CYCLES * period
-        vin, vmax, vmin = (average(time, column(table, name), start, stop) for name in ("vin", "vmax", "vmin"))
-        # the ideal word: 65536 (VIN - VMIN) / (VMAX - VMIN) with each voltage averaged over the window's 512
-        # periods at the macro's pins, clipped to 0..65535
-        ideal = min(max(65536 * (vin - vmin) / (vmax - vmin), 0.0), 65535.0)
-        results.append((word, ideal))
+        # the phases swing to VDDA, which the benches hold at VDDD's level (the same vdd, within its ripple)
+        results.append((word, window_ideal(table, start, period, level)))
     return results
 
 
@@ -128,7 +186,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=100e-9, help="CLK period in s")
     args = parser.parse_args(argv)
     try:
-        results = decode(read_table(args.table), args.period)
+        results = decode(read_table(args.table, equal_times=True), args.period)
         if len(results) != args.rows:
             raise DecodeError(f"{len(results)} READY pulses, {args.rows} expected")
     except DecodeError as error:
