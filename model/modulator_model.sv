@@ -5,8 +5,8 @@
 //                     b[n] = (u[n] + r[n] + VCMP > 0), valid 8 ns later;
 //                     Cs samples VIN (upper branch) and vref (lower branch)
 //   CLK fall (phi2):  the single-input differencer (Fig. 3.3 of the reference thesis) moves
-//                     2 Cs (vin - vref(b[n])) onto the two Ci:
-//                     u[n+1] = clip( p * u[n] + (1 - EPS) * g_e * 2 * (vin + VOS + e[n] - vref(b[n])) )
+//                     2 Cs (vin - vref(b[n])) - Cs VOS onto the two Ci:
+//                     u[n+1] = clip( p * u[n] + (1 - EPS) * g_e * 2 * (vin - VOS/2 + e[n] - vref(b[n])) )
 // with
 //   u        the differential integrator output OUTP - OUTN (V)
 //   vref(b)  VMAX for b = 1, VMIN for b = 0 (the one-bit DAC); the ones density is (vin - VMIN) / (VMAX - VMIN)
@@ -14,7 +14,11 @@
 //   p, g_e   the leak and the gain of an integrator around an OTA of finite gain A (A at the present swing):
 //            p = (1 + 1/A) / (1 + (1 + g)/A),  g_e = g / (1 + (1 + g)/A)
 //   EPS      the residual of the phi2 step left at the end of phi2 (incomplete settling, settle bench)
-//   VOS      the OTA's offset, input-referred (OTA DC bench)
+//   VOS      the OTA's input offset, V(INP) - V(INN) at a balanced output (OTA DC bench). Each branch's Cs
+//            gives its charge to one summing node, at that node's voltage in phi2: the upper's to INN, the
+//            lower's to INP, so OUTP - OUTN moves by (Cs/Ci) (V(INN) - V(INP)) = -(Cs/Ci) VOS a cycle against
+//            (2 Cs/Ci) vin: VOS enters the input at half weight with its sign turned (the model's
+//            document, Equations)
 //   e[n]     the input-referred noise of one sample, Gaussian, VN rms (kT/Cs and the OTA's term, noise bench, an
 //            estimate from .noise), drawn from a fixed seed
 //   r[n]     the supply ripple at the integrator's output: vdda_ripple * PSR, PSR the differential output per
@@ -28,7 +32,7 @@ module modulator_model #(
     parameter real    A1     = 2500.0,  // OTA DC gain at the full swing USW (V/V)
     parameter real    USW    = 0.35,    // the full swing where A1 is taken (V, differential)
     parameter real    EPS    = 0.0,     // settling residual of the phi2 step (fraction)
-    parameter real    VOS    = 0.0,     // OTA offset, input-referred (V)
+    parameter real    VOS    = 0.0,     // OTA input offset, V(INP) - V(INN) at a balanced output (V)
     parameter real    VN     = 0.0,     // input-referred noise per sample, rms (V)
     parameter real    PSR    = 0.0,     // integrator output per volt of VDDA ripple (V/V)
     parameter real    VCMP   = 0.0,     // comparator offset (V)
@@ -72,7 +76,7 @@ module modulator_model #(
             p  = (1.0 + 1.0 / a) / (1.0 + (1.0 + G) / a);
             ge = G / (1.0 + (1.0 + G) / a);
             e  = VN * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            du = (1.0 - EPS) * ge * 2.0 * (vin + VOS + e - (bit_out ? VMAX : VMIN));
+            du = (1.0 - EPS) * ge * 2.0 * (vin - 0.5 * VOS + e - (bit_out ? VMAX : VMIN));
             u  = p * u + du;
             if (u >  VCLIP) u =  VCLIP;
             if (u < -VCLIP) u = -VCLIP;

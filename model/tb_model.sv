@@ -18,6 +18,12 @@ module tb_model;
     parameter integer KSIG   = 27;         // sine: cycles of the sine in the record (1030 Hz)
     parameter real    DBFS   = -3.0;       // sine: amplitude against the full scale (VMAX - VMIN)/2
     parameter real    V1 = 0.65, V2 = 0.88, V3 = 1.15;   // DC: the three column voltages (V)
+    // DC with OFFSET_TEST = 1: the OTA offset's weight. Beside the main model, three more on the same clock and
+    // reset: one with VOS = VOFF at the bench's VIN, one without offset at VIN - VOFF/2 and one without offset at
+    // VIN - VOFF (full weight). The first two must count the same ones at every level (the offset enters at half
+    // weight with its sign turned), and the first must differ from the third; 40 mV is 7 counts of 256 at half weight
+    parameter integer OFFSET_TEST = 0;
+    parameter real    VOFF  = 0.04;
     localparam real   VMAX = 1.25, VMIN = 0.55, TCLK = 100.0, PI = 3.141592653589793;
     // DC: each level's 256 counted decisions follow the CLK rise where rst_int falls (S0, S1, S2 after t = 0),
     // as benches/agree.sp does
@@ -31,6 +37,18 @@ module tb_model;
                       .VMAX(VMAX), .VMIN(VMIN), .SEED(SEED))
         u_mod (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin), .vdda_ripple(rip), .bit_out(b));
 
+    // the offset-weight check's three models and their ones-counts (used with DC and OFFSET_TEST = 1)
+    logic b_off, b_half, b_full;
+    real  vin_half, vin_full, no_ripple = 0.0;
+    integer off_ones[0:2], half_ones[0:2], full_ones[0:2], off_err = 0, off_same = 0;
+    always @(vin) begin vin_half = vin - 0.5 * VOFF; vin_full = vin - VOFF; end
+    modulator_model #(.A0(A0), .A1(A1), .VOS(VOFF), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+        u_off (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin), .vdda_ripple(no_ripple), .bit_out(b_off));
+    modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+        u_half (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_half), .vdda_ripple(no_ripple), .bit_out(b_half));
+    modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+        u_full (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_full), .vdda_ripple(no_ripple), .bit_out(b_full));
+
     // CLK rises at 10 ns + n TCLK, as the transistor benches' clock does
     initial begin
         #10;
@@ -43,6 +61,7 @@ module tb_model;
     initial ones[0] = 0;
     initial ones[1] = 0;
     initial ones[2] = 0;
+    initial for (k = 0; k < 3; k++) begin off_ones[k] = 0; half_ones[k] = 0; full_ones[k] = 0; end
 
     // n counts CLK rises from 0; rst_int follows a CLK rise by 2 ns, as col_logic's does
     always @(posedge clk) begin
@@ -60,8 +79,12 @@ module tb_model;
         if (DC) begin
             // n has counted this cycle's rise: decisions at rises S+1 .. S+256
             for (k = 0; k < 3; k++)
-                if (n - 1 > (k == 0 ? S0 : k == 1 ? S1 : S2) && n - 1 <= (k == 0 ? S0 : k == 1 ? S1 : S2) + 256)
+                if (n - 1 > (k == 0 ? S0 : k == 1 ? S1 : S2) && n - 1 <= (k == 0 ? S0 : k == 1 ? S1 : S2) + 256) begin
                     ones[k] = ones[k] + b;
+                    off_ones[k] = off_ones[k] + b_off;
+                    half_ones[k] = half_ones[k] + b_half;
+                    full_ones[k] = full_ones[k] + b_full;
+                end
         end
     end
 
@@ -77,6 +100,18 @@ module tb_model;
             $display("ones_1 = %0d", ones[0]);
             $display("ones_2 = %0d", ones[1]);
             $display("ones_3 = %0d", ones[2]);
+            if (OFFSET_TEST) begin
+                for (k = 0; k < 3; k++) begin
+                    $display("offset_ones_%0d = %0d", k + 1, off_ones[k]);
+                    $display("half_weight_ones_%0d = %0d", k + 1, half_ones[k]);
+                    $display("full_weight_ones_%0d = %0d", k + 1, full_ones[k]);
+                    off_err = off_err + (off_ones[k] != half_ones[k]);
+                    off_same = off_same + (off_ones[k] == full_ones[k]);
+                end
+                // levels where VOS did not act as VIN - VOS/2, and levels where it acted as VIN - VOS
+                $display("offset_weight_errors = %0d", off_err + off_same);
+                if (off_err + off_same != 0) $fatal(1, "the offset's weight is not one half");
+            end
             $finish;
         end else begin
             fd = $fopen("bits.txt", "w");

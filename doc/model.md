@@ -11,7 +11,7 @@ say so.
 u is the differential integrator output OUTP - OUTN, b the comparator's decision, g = Cs/Ci = 1/4.
 
     CLK rise (phi1):  b[n]   = ( u[n] + r[n] + VCMP > 0 )                       valid 8 ns later
-    CLK fall (phi2):  u[n+1] = clip( p u[n] + (1 - EPS) g_e 2 (vin + VOS + e[n] - vref(b[n])), +/-VCLIP )
+    CLK fall (phi2):  u[n+1] = clip( p u[n] + (1 - EPS) g_e 2 (vin - VOS/2 + e[n] - vref(b[n])), +/-VCLIP )
                       p = (1 + 1/A) / (1 + (1 + g)/A),   g_e = g / (1 + (1 + g)/A),   A = A(u[n])
 
 - vref(b) is VMAX for b = 1 and VMIN for b = 0: the single-input differencer of the reference thesis (chapter
@@ -20,10 +20,50 @@ u is the differential integrator output OUTP - OUTN, b the comparator's decision
 - A(u) is the OTA's DC gain, straight from A0 at u = 0 to A1 at the full swing 0.35 V; p is the leak and g_e
   the gain of an integrator around an amplifier of gain A.
 - EPS is the residual of the phi2 step left at phi2's end (incomplete settling).
-- VOS is the OTA's input offset; e[n] the input-referred noise of one sample (Gaussian, VN rms, fixed seed);
+- VOS is the OTA's input offset, V(INP) - V(INN) at a balanced output (as the OTA DC bench measures it); it
+  enters at half weight with its sign turned (below). e[n] is the input-referred noise of one sample (Gaussian,
+  VN rms, fixed seed);
   r[n] = PSR * (VDDA - its DC value), the supply ripple at the integrator's output; VCMP the comparator's
   offset; VCLIP the OTA's differential output limit.
 - rst_int (from col_logic) clears u at CLK fall, as the integrator's reset phase does; PD clears u and b.
+
+### The offset's weight
+
+From the charge on each summing node of spice/integrator.spice. The OTA holds V(INP) - V(INN) = VOS (its
+finite gain is p and g_e above; take A infinite here). In phi2 the summing nodes sit at INP2 = vc + VOS/2 and
+INN2 = vc - VOS/2 about some common level vc, and at INP1, INN1 at the end of phi1; vcmi = VMIN is the right
+plates' phi1 level.
+
+Upper branch: in phi1 Cs has VIN on its left plate LU and vcmi on its right plate RU; in phi2 LU takes vref and RU
+joins INN, whose Ci goes to OUTP. The charge on the node {INN, RU} is kept from the moment RU joins it:
+
+    Cs (vcmi - VIN) + Ci (INN1 - OUTP1) = Cs (INN2 - vref) + Ci (INN2 - OUTP2)
+    Ci (OUTP2 - OUTP1) = Cs (VIN - vref) + Cs (INN2 - vcmi) + Ci (INN2 - INN1)
+
+Lower branch: in phi1 LL has vref and RL vcmi; in phi2 LL takes VIN and RL joins INP, whose Ci goes to OUTN:
+
+    Cs (vcmi - vref) + Ci (INP1 - OUTN1) = Cs (INP2 - VIN) + Ci (INP2 - OUTN2)
+    Ci (OUTN2 - OUTN1) = -Cs (VIN - vref) + Cs (INP2 - vcmi) + Ci (INP2 - INP1)
+
+The difference, u = OUTP - OUTN:
+
+    Ci (u2 - u1) = 2 Cs (VIN - vref) - Cs (INP2 - INN2) + Ci ((INP1 - INN1) - (INP2 - INN2))
+                 = 2 Cs (VIN - vref) - Cs VOS
+
+since the OTA holds the same VOS at the end of both phases. The common level vc and vcmi cancel, and so does
+the offset's share on Ci. Each Cs meets the offset once, on one summing node, and the two nodes carry it with
+opposite signs: against the signal's 2 Cs (VIN - vref) it is -Cs VOS, an input offset of -VOS/2. The same
+algebra gives the input-referred noise of the noise benches, the summing nodes' differential noise halved.
+
+The model's bench checks the equation as coded: model/tb_model.sv with DC = 1 and OFFSET_TEST = 1 runs, beside
+the main model, one with VOS = 40 mV at the bench's VIN, one without offset at VIN - 20 mV and one without
+offset at VIN - 40 mV, and stops with an error unless the first two count the same ones at each of the three
+levels and the first and the third differ (`iverilog -g2012 -s tb_model -Ptb_model.DC=1
+-Ptb_model.OFFSET_TEST=1 model/modulator_model.sv model/tb_model.sv`, then `vvp -n`: 30, 114 and 213 ones with the
+offset and at half weight, 22, 107 and 205 at full weight). On transistors the step bench (benches/step.sp) reads
+it: an OTA offset moves the one-cycle step's zero crossing, the effective VMAX and VMIN, both by +VOS/2, so the
+mean of step.vmax_err_lsb and step.vmin_err_lsb against the OTA DC bench's vos_mv of the same mismatch sample
+checks the half weight and its sign (not run: the two benches do not share one mismatch draw).
 
 ## Parameters, from block runs at the same corner
 
