@@ -14,8 +14,10 @@ rrow row_src ROW 100
 * gate on the same pixel), so that its VCMO, IB_OTA, IB_CMFB, output common mode and VIN are the settled values at
 * the same instants and on the same supply. No logic: ngspice runs one Icarus engine a simulation, and its d_cosim
 * does not come back after a reset (a second run of the deck with PD low is voided); a bench source stands for
-* rst_int, which lets the integrator go 0.3 ns after the CLK rise of 1.31 us, as the logic would after a
-* release at t = 0 (2 + 12 cycles). The reference costs about as much as the modulator it copies.
+* rst_int and lets the reference's integrator go when this column's logic does (0.3 ns after the CLK rise of
+* 2.31 us, 2 + 12 cycles after PD's fall), so that both integrators start from reset together and take the same
+* bits: their outputs' common mode follows the differential state by up to 1.5% (ss_cold), so only equal
+* states make it a reference. The reference costs about as much as the modulator it copies.
 vsup_ar vddar_src 0 dc {vdd} sin({vdd} 25m 10k 0 0 0)
 rsup_ar vddar_src VDDA_R 0.5
 vref_maxr vmaxr_src 0 dc {vmax_v}
@@ -29,7 +31,7 @@ rclkr clkr_src CLK_R 100
 xmbg3 ibias_r ref_bg VBG VBG sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xmpixr VPIX pix_g VIN_R 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 ccolr VIN_R 0 1.5p
-vrstr rstr_src 0 pwl(0 {vddd} 1.3103u {vddd} 1.3106u 0)
+vrstr rstr_src 0 pwl(0 {vddd} 2.3103u {vddd} 2.3106u 0)
 rrstr rstr_src RST_R 100
 xref VDDA_R 0 VIN_R VMAX_R VMIN_R ibias_r CLK_R 0 RST_R BIT_R BITB_R modulator
 cl_bitr BIT_R 0 3f
@@ -101,8 +103,14 @@ let late = vecmax(t_all) ge 2.85
 if late
   echo "error: a quantity is still outside 1% of its settled value at the end of the run"
 end
+* the reference's release stands for this logic's: if they part (the logic's count changed), the row fails
+let rst_apart = abs(t_rst_rel - 2.3106e-6) gt 2e-9
+if rst_apart
+  echo "error: rst_int lets go at $&t_rst_rel s, not with the reference's 2.3106 us"
+end
+let late = late + rst_apart
 meas tran t_first_p1 when v(xdut.xmod.p1)=$&vth rise=1 td=$&t_ready
-let t_wake_us = ((t_first_p1 + 8e-9 - 1e-6)*1e6)*(late eq 0) + 99*late
+let t_wake_us = ((t_first_p1 + 8e-9 - 1e-6)*1e6)*(late eq 0) + 99*(late gt 0)
 print t_vcmo_us t_ib_ota_us t_ib_cmfb_us t_vcm_out_us t_vin_us decisions
 print t_wake_us t_bias_us t_bit_us vr_end
 * finding R1: the summing nodes' common mode at rst_int release and at the first valid bit (vcmi = VMIN)
