@@ -42,12 +42,23 @@ module tb_model;
     real  vin_half, vin_full, no_ripple = 0.0;
     integer off_ones[0:2], half_ones[0:2], full_ones[0:2], off_err = 0, off_same = 0;
     always @(vin) begin vin_half = vin - 0.5 * VOFF; vin_full = vin - VOFF; end
-    modulator_model #(.A0(A0), .A1(A1), .VOS(VOFF), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
-        u_off (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin), .vdda_ripple(no_ripple), .bit_out(b_off));
-    modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
-        u_half (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_half), .vdda_ripple(no_ripple), .bit_out(b_half));
-    modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
-        u_full (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_full), .vdda_ripple(no_ripple), .bit_out(b_full));
+    generate
+        if (OFFSET_TEST) begin : g_offset
+            modulator_model #(.A0(A0), .A1(A1), .VOS(VOFF), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+                u_off (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin), .vdda_ripple(no_ripple), .bit_out(b_off));
+            modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+                u_half (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_half), .vdda_ripple(no_ripple),
+                        .bit_out(b_half));
+            modulator_model #(.A0(A0), .A1(A1), .VOS(0.0), .VCLIP(VCLIP), .VMAX(VMAX), .VMIN(VMIN))
+                u_full (.clk(clk), .pd(pd), .rst_int(rst_int), .vin(vin_full), .vdda_ripple(no_ripple),
+                        .bit_out(b_full));
+        end else begin : g_no_offset
+            // the sine and the agreement runs carry no extra models
+            assign b_off = 1'b0;
+            assign b_half = 1'b0;
+            assign b_full = 1'b0;
+        end
+    endgenerate
 
     // CLK rises at 10 ns + n TCLK, as the transistor benches' clock does
     initial begin
