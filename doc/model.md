@@ -63,7 +63,7 @@ levels and the first and the third differ (`iverilog -g2012 -s tb_model -Ptb_mod
 offset and at half weight, 22, 107 and 205 at full weight). On transistors the step bench (benches/step.sp) reads
 it: an OTA offset moves the one-cycle step's zero crossing, the effective VMAX and VMIN, both by +VOS/2, so the
 mean of step.vmax_err_lsb and step.vmin_err_lsb against the OTA DC bench's vos_mv of the same mismatch sample
-checks the half weight and its sign (not run: the two benches do not share one mismatch draw).
+checks the half weight and its sign (not run yet).
 
 ## Parameters, from block runs at the same corner
 
