@@ -78,9 +78,20 @@ sweep-fine: build/logic/tb_sweep.vvp
 	set -o pipefail; vvp -n $< +levels=4096 +offset=0.5 +csv=build/sweep4096/sweep4096.csv | grep -v '\$$finish' \
 	  | tee build/sweep4096/summary.txt
 
+# design review U9: the model's OTA offset at half weight with its sign turned (tb_model with OFFSET_TEST: three more
+# models on the same clock; the bench stops with $$fatal if the weight is not half or the sign not turned)
+.PHONY: model-offset
+build/logic/tb_model_offset.vvp: model/modulator_model.sv model/tb_model.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s tb_model -Ptb_model.DC=1 -Ptb_model.OFFSET_TEST=1 -o $@ $^
+
+model-offset: build/logic/tb_model_offset.vvp
+	set -o pipefail; cd build/logic && vvp -n tb_model_offset.vvp | grep -v '\$$finish' > model_offset.log; \
+	  cat model_offset.log; grep -q '^offset_weight_errors = 0$$' model_offset.log
+
 # ---- tests: the project's own measurement code and the logic benches (the README's test command)
 .PHONY: test
-test: all logic-test
+test: all logic-test model-offset
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # ---- runs through the sign-off command's simulator (one bench at one corner; logs in build/runs/)

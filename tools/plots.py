@@ -47,7 +47,7 @@ def waves(table_path, out):
 
 
 def rows(table_path, out):
-    results = words.decode(words.read_table(table_path), 100e-9)
+    results = words.decode(words.read_table(table_path, equal_times=True), 100e-9)
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ideal = [i for _, i in results]
     got = [w for w, _ in results]
@@ -55,7 +55,7 @@ def rows(table_path, out):
     ax.plot(ideal, got, "o", label="word")
     for w, i in results:
         ax.annotate(f"{w - i:+.0f} LSB", (i, w), textcoords="offset points", xytext=(6, -12), fontsize=8)
-    ax.set_xlabel("ideal word (VIN averaged over the window)")
+    ax.set_xlabel("ideal word (the window's coefficients on VIN, VMAX and VMIN as sampled)")
     ax.set_ylabel("WORD")
     ax.set_title("three rows through the pixel at tt (extracted integrator core, bench rows)", fontsize=9)
     ax.legend(fontsize=8)
