@@ -26,6 +26,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import deckrun  # noqa: E402
 import modelbench  # noqa: E402
 import sndr  # noqa: E402
 import words  # noqa: E402
@@ -40,7 +41,7 @@ SETTLE_TOL = 0.001 * 0.35        # 0.1% of the full-scale step at g = 1/4, as be
 SETTLE_END = 0.2e-9              # settle.sp reads the end of phi2 0.2 ns before P2 falls
 BIT_VALID = 8e-9                 # BIT is valid 8 ns after phi1 rises (the ports table's BIT timing)
 MODEL_KEYS = ("A0", "A1", "EPS", "VOS", "VN", "PSR", "VCMP", "VCLIP", "SEED")
-FIGURE = modelbench.FIGURE   # a "name = number" line, as the command benches read them
+FIGURE = deckrun.FIGURE   # a "name = number" line, as the command benches read them
 
 
 # ---- reading runs
