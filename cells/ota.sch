@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 20 310 0 1 {name=l73 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l74 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {MP2A: fixed output source 4.2/2, about 1.2 uA: the smaller part of the branch, so that the CM loop sets most of it} 130 260 0 0 0.2 0.2 {}
+T {MP2A: fixed output source 4.2/2, about 1 uA: the smaller part of the branch, so that the CM loop sets most of it. One finger, drawn so: in the kit's width bin of MB2's 4 um fingers; two fingers of 2.1 (a narrower bin) gave 32% more current from the same vbp and, with MP3 in two fingers, put the output CM 52-120 mV above VCMO} 130 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 280 0 0 {name=MP2B
 L=2
 W=4.2
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l81 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l83 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-T {MP3A: CM correction source 4.8/1, 1.2 times cmfb's MPY: about 3 uA at balance; carrying most of the branch raises the CM loop gain. L=1: longer devices here and in MPY lower the CMC pole (CM margin 33-43 deg at L=2)} 130 420 0 0 0.2 0.2 {}
+T {MP3A: CM correction source 4.8/1, 1.2 times cmfb's MPY: about 2.8 uA at balance; carrying most of the branch raises the CM loop gain. L=1: longer devices here and in MPY lower the CMC pole (CM margin 33-43 deg at L=2). One finger, drawn so: two fingers of 2.4 (MPY's width bin in the kit's models) mirror 21% more of MPY's current; resized to balance at those fingers (MP2 one 4/2 finger, MP3 2 x 1.8) the error over the corners fell to +/-19 mV but reached -77 mV at ss with low res and cap at 105 C, where one finger of 4.8 holds -23 mV (design notes)} 130 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MP3B
 L=1
 W=4.8
@@ -499,13 +499,13 @@ C {devices/lab_pin.sym} 1520 790 0 1 {name=l102 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1480 760 0 0 {name=l103 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1520 760 0 1 {name=l104 sig_type=std_logic lab=VDDA}
 T {MDB: dummies of the input pair's row on fb, as MDA} 1630 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MDP2
+C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MDP2A
 L=2
 W=4.2
-nf=2
+nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad=0
+pd=0
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
@@ -515,17 +515,17 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 890 0 1 {name=l105 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 950 0 1 {name=l106 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l106 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l107 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-T {MDP2: dummies of the MP2A/MP2B row, two fingers 2.1/2 wholly on VDDA; they end the row so that no finger of MP2A or MP2B sits at its edge (Layout notes)} 130 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 920 0 0 {name=MDP3
+T {MDP2A: the MP2 row's left end dummy, one finger 4.2/2 from pa to VDDA, gate and outer side on VDDA: off; it ends the row D A B D so that MP2A's finger does not sit at its edge (Layout notes); ad = pd = 0: the diffusion on pa is MP2A's, shared} 130 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 920 0 0 {name=MDP3A
 L=1
 W=4.8
-nf=2
+nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad=0
+pd=0
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
@@ -535,10 +535,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 890 0 1 {name=l109 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1520 950 0 1 {name=l110 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=l110 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 920 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1520 920 0 1 {name=l112 sig_type=std_logic lab=VDDA}
-T {MDP3: dummies of the MP3A/MP3B row, two fingers 2.4/1 wholly on VDDA, as MDP2} 1630 900 0 0 0.2 0.2 {}
+T {MDP3A: the MP3 row's left end dummy, one finger 4.8/1 from pa to VDDA, as MDP2A} 1630 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MDN
 L=0.5
 W=36
@@ -579,3 +579,43 @@ C {devices/lab_pin.sym} 1520 1110 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 1080 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1080 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {MDN3: the bias row's end dummy beside MB3, 4/0.5 from vcp to VSS, gate on VSS: off; ad = pd = 0 (MB3's diffusion, shared)} 1630 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1240 0 0 {name=MDP2B
+L=2
+W=4.2
+nf=1
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=l121 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l122 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -20 1240 0 0 {name=l123 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 1240 0 1 {name=l124 sig_type=std_logic lab=VDDA}
+T {MDP2B: the MP2 row's right end dummy, on pb, as MDP2A} 130 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1240 0 0 {name=MDP3B
+L=1
+W=4.8
+nf=1
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1210 0 1 {name=l125 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 1270 0 1 {name=l126 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1480 1240 0 0 {name=l127 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1520 1240 0 1 {name=l128 sig_type=std_logic lab=VDDA}
+T {MDP3B: the MP3 row's right end dummy, on pb, as MDP2A} 1630 1220 0 0 0.2 0.2 {}

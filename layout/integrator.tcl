@@ -11,8 +11,8 @@ file mkdir $out
 #        mnq = MN3+MN1 (drain X), MN2+MN4 (drain CMC), each with 2 dummies; mr = MR1, MR2
 #  ota:  mnd = the fold-sink rows' end dummies (MDN, MDN3); mn2 = MN2A, MN2B; mb6, mb6b = MB6, MB6B; mn1 = MN1A, MN1B (two fingers each a row, 4 rows);
 #        mb01 = MB1 MB1 MB0 MB0 MB3; m12 = M1, M2 and 4 dummies (D A B B A D D B A A B D); mt1 = MT x4 + MB2 x2;
-#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2 as 2 x 2.1) and 2 dummies (D A A B B D); mp3 = MP3A/B
-#        (W 4.8 as 2 x 2.4) and 2 dummies (D A A B B D); mpxy = MPY, MPX (cmfb) and 2 dummies (D Y Y X X D);
+#        mt2 = MB5 + MT x4; mp2 = MP2A/B (W 4.2, one finger each) and 2 dummies (D A B D); mp3 = MP3A/B
+#        (W 4.8, one finger each) and 2 dummies (D A B D); mpxy = MPY, MPX (cmfb) and 2 dummies (D Y Y X X D);
 #        mp4 = MP4A, MP4B; mb4, mb4b = MB4, MB4B
 #  tgate (x13): tgn, tgp the pass pair, tgni, tgpi its local inverter
 # name          generator                     W     L    nf
@@ -30,8 +30,8 @@ set SZ {
   m12           sky130_fd_pr__pfet_01v8_lvt   6     1    12
   mt1           sky130_fd_pr__pfet_01v8       4     2    6
   mt2           sky130_fd_pr__pfet_01v8       4     2    5
-  mp2           sky130_fd_pr__pfet_01v8       2.1   2    6
-  mp3           sky130_fd_pr__pfet_01v8       2.4   1    6
+  mp2           sky130_fd_pr__pfet_01v8       4.2   2    4
+  mp3           sky130_fd_pr__pfet_01v8       4.8   1    4
   mpxy          sky130_fd_pr__pfet_01v8       2     1    6
   mp4           sky130_fd_pr__pfet_01v8_lvt   6     0.5  1
   mb4           sky130_fd_pr__pfet_01v8_lvt   1.5   0.5  1
@@ -600,34 +600,36 @@ gbar xmt2; v12 5.065 [padtop xmt2]
 # (the tail track also runs down past INN's bar to the tap strip, so that it crosses both bars)
 v m3 9.35 [expr {[padbot xm12] - 0.77}] $y_tail1
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR4: current sources MP2A (A) / MP2B (B) with dummies, D A A B B D (W 4.2 as two fingers of 2.1 each): each
-# device has one finger beside an end dummy; contacts VDDA 0 1 3 5 6 (the dummies wholly on VDDA), pa 2, pb 4;
-# gates on vbp
-set yt [expr {$S + 0.6 + 2.1}]
+# PR4: current sources MP2A (A) / MP2B (B) with dummies, D A B D (W 4.2, one finger each: the width bin of MB2's
+# 4 um fingers; two of 2.1 carried a third more, Layout notes): each device has its finger beside an end dummy;
+# contacts VDDA 0 2 4 (A and B share the middle one), pa 1, pb 3, so that each dummy's drain is on pa or pb (off,
+# gate and outer side on VDDA); gates on vbp, which comes in over m2 to the vbp track (the pa track lies between)
+set yt [expr {$S + 0.6 + 4.2}]
 dev xmp2 mp2 10.0 $yt 1 0
-set y0 [expr {$yt - 2.1}]
-dtie xmp2 0 0; dtie xmp2 5 6
-foreach k {0 1 3 5 6} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
+set y0 [expr {$yt - 4.2}]
+dtie xmp2 0 0; dtie xmp2 3 4
+foreach k {0 2 4} {v1 [cx xmp2 $k] [expr {$y0 + 0.3}]}
 h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
-sd xmp2 2 [expr {$y0 + 0.9}] 7.42
+sd xmp2 1 [expr {$y0 + 0.9}] 7.42
 set y_pa0 [expr {$y0 + 0.9}]
-sd xmp2 4 [expr {$y0 + 1.5}] 12.58
+sd xmp2 3 [expr {$y0 + 1.5}] 12.58
 set y_pb0 [expr {$y0 + 1.5}]
-h m1 [padtop xmp2] [expr {[gx xmp2 1] - 0.98}] [expr {[gx xmp2 4] + 0.98}] 0.26
-v m3 5.065 $y_vbp0 [padtop xmp2]; h m3 [padtop xmp2] 4.875 [gx xmp2 1]; v12 [gx xmp2 1] [padtop xmp2]
+h m1 [padtop xmp2] [expr {[gx xmp2 1] - 0.98}] [expr {[gx xmp2 2] + 0.98}] 0.26
+v m3 5.065 $y_vbp0 [padtop xmp2]; v1 [gx xmp2 1] [padtop xmp2]; h m2 [padtop xmp2] 5.065 [gx xmp2 1] 0.26
+v2 5.065 [padtop xmp2]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
-# PR5: CM control devices MP3A (A) / MP3B (B) with dummies, D A A B B D (W 4.8 as two fingers of 2.4 each), as
-# PR4, gates on CMC
-set yt [expr {$S + 0.6 + 2.4}]
+# PR5: CM control devices MP3A (A) / MP3B (B) with dummies, D A B D (W 4.8, one finger each: two of 2.4 mirrored
+# a fifth more of MPY's current, Layout notes), as PR4, gates on CMC, which comes in over m2 from its track
+set yt [expr {$S + 0.6 + 4.8}]
 dev xmp3 mp3 10.0 $yt 1 0
-set y0 [expr {$yt - 2.4}]
-dtie xmp3 0 0; dtie xmp3 5 6
-foreach k {0 1 3 5 6} {v1 [cx xmp3 $k] [expr {$y0 + 0.3}]}
+set y0 [expr {$yt - 4.8}]
+dtie xmp3 0 0; dtie xmp3 3 4
+foreach k {0 2 4} {v1 [cx xmp3 $k] [expr {$y0 + 0.3}]}
 h m2 [expr {$y0 + 0.3}] 0.3 19.7; v1 0.485 [expr {$y0 + 0.3}]; v1 19.515 [expr {$y0 + 0.3}]
-sd xmp3 2 [expr {$y0 + 0.9}] 7.42
-sd xmp3 4 [expr {$y0 + 1.5}] 12.58
-h m1 [padtop xmp3] [expr {[gx xmp3 1] - 0.48}] [expr {[gx xmp3 4] + 0.48}] 0.26
-v12 8.65 [padtop xmp3]
+sd xmp3 1 [expr {$y0 + 0.9}] 7.42
+sd xmp3 3 [expr {$y0 + 1.5}] 12.58
+h m1 [padtop xmp3] [expr {[gx xmp3 1] - 0.48}] [expr {[gx xmp3 2] + 0.48}] 0.26
+v1 [gx xmp3 1] [padtop xmp3]; h m2 [padtop xmp3] 8.65 [gx xmp3 1] 0.26; v2 8.65 [padtop xmp3]
 set S [expr {$yt + 1.0}]; hntap $S 0.2 19.8
 # PR5b: the CMFB loads MPY (Y, CMC diode) / MPX (X, X diode) with dummies, D Y Y X X D; contacts VDDA 0 1 3 5 6,
 # CMC 2, X 4; each pair of gates joined over its top pads and down onto its drain between them

@@ -7,7 +7,8 @@ review, Review of the landed column with its drawn core.
 
 ## Floorplan, bottom to top
 
-20.00 um wide, 148.73 um tall (2974.7 um2, the bounding box in the sign-off run below); y in um.
+20.00 um wide, 153.24 um tall (3064.7 um2, the bounding box in the sign-off run of the current sources' single fingers,
+below); y in um.
 
 | y | what |
 |---|---|
@@ -19,7 +20,7 @@ review, Review of the landed column with its drawn core.
 | 74.9 - 80.5 | NR6: OTA NMOS cascodes MN2A, MN2B and the vcn stack MB6, MB6B |
 | 80.5 - 108.2 | NR1 - NR5: fold sinks MN1A, MN1B and the IB_OTA family MB1, MB0, MB3 (centre row) |
 | 108.2 - 109.4 | the bias tracks' jogs (m2) between the last NMOS tap strip and the n-well |
-| 109.4 - 148.7 | PMOS region in one n-well: PR1 input pair; PR2, PR3 tail MT with MB2, MB5; PR4 MP2; PR5 MP3; PR5b MPY, MPX; PR6 cascodes MP4A, MP4B with MB4, MB4B |
+| 109.4 - 153.2 | PMOS region in one n-well: PR1 input pair; PR2, PR3 tail MT with MB2, MB5; PR4 MP2; PR5 MP3; PR5b MPY, MPX; PR6 cascodes MP4A, MP4B with MB4, MB4B |
 
 Substrate tap strips (VSS) lie under every NMOS row, n-well tap strips (VDDA) under every PMOS row, and
 substrate tap columns run up both edges to the last NMOS strip.
@@ -29,14 +30,14 @@ substrate tap columns run up both edges to the last NMOS strip.
 D is a dummy. A dummy shares the end contact's diffusion of the row, so that no active finger sits at a
 diffusion's edge; its gate and its outer contact are on the rail (VDDA in the n-well, VSS outside it). Where
 the end contact is a signal node, the dummy's drain is on that node and it is always off (Vgs = 0). The
-dummies are in the leaf schematics (ota: MDA, MDB, MDP2, MDP3, MDN, MDN3; cmfb: MDXY, MDS1A..MDS2B, MDB0,
+dummies are in the leaf schematics (ota: MDA, MDB, MDP2A, MDP2B, MDP3A, MDP3B, MDN, MDN3; cmfb: MDXY, MDS1A..MDS2B, MDB0,
 MDN1..MDN4), with no drain area of their own where the diffusion is an active device's.
 
 | row | order | dummies | ends |
 |---|---|---|---|
 | PR1 input pair (A = M1 on INP, B = M2 on INN), 6/1 LVT fingers | D A B B A D D B A A B D | 6/1, outer side and gate on VDDA, drains on fa (2) and fb (2) | A beside the left end dummy, B beside the right; A and B each beside one middle dummy |
-| PR4 MP2A (A), MP2B (B), 2.1/2 fingers | D A A B B D | wholly on VDDA | A left, B right |
-| PR5 MP3A (A), MP3B (B), 2.4/1 | D A A B B D | wholly on VDDA | A left, B right |
+| PR4 MP2A (A), MP2B (B), one finger 4.2/2 each | D A B D | 4.2/2, outer side and gate on VDDA, drains on pa and pb | A left, B right, sharing the VDDA contact between them |
+| PR5 MP3A (A), MP3B (B), one finger 4.8/1 each | D A B D | 4.8/1, as PR4 | as PR4 |
 | PR5b MPY (Y, CMC diode), MPX (X, X diode), 2/1 | D Y Y X X D | wholly on VDDA | Y left, X right |
 | NR1, NR4 fold sinks (A = MN1A on fa, B = MN1B on fb), 4/3 | D A A B B D | 4/0.5, wholly on VSS | A left, B right |
 | NR2, NR5 fold sinks | D B B A A D | 4/0.5, wholly on VSS | B left, A right |
@@ -44,9 +45,29 @@ MDN1..MDN4), with no drain area of their own where the diffusion is an active de
 | NR8 CMFB sinks, 3/4 | D MS2A MS1A D / D MB0 MB0 D / D MS1B MS2B D | 3/4 (2/4 beside MB0), drains on s2a, s1a, s1b, s2b, MB0's wholly on VSS | each pair's sinks cross-coupled about MB0's row |
 | NR7 CMFB pairs, 4/1 LVT | D MN3 MN1 D, D MN2 MN4 D (mirrored about the centre) | 4/1 LVT, drains on s2a, s1a, s1b, s2b | MN3 and MN4 outside, MN1 and MN2 inside |
 
+The current sources MP2 and MP3 are one finger each, not two: see Finger widths of the current sources.
+
 The fold-sink rows' dummies have L = 0.5, not 3: two more fingers of L = 3 (3.29 um a finger) do not fit a
 row of four in 20 um. The cascodes (NR6, PR6) and MR1/MR2 are single devices, each on its own diffusion,
 placed as mirror images about the core's centre.
+
+## Finger widths of the current sources
+
+The kit's models are binned by finger width (pfet_01v8: 1 to 3 um and 3 to 5 um, among others), and a narrow
+finger's bin gives another current at the same gate voltage. The rows first drew MP2 (W 4.2) as two fingers of 2.1
+and MP3 (W 4.8) as two of 2.4, where the schematic had one finger each. On the schematic with the drawn fingers,
+MP2 carried 32% more than one 4.2 finger from the same vbp (MB2's fingers are 4 um), and MP3 mirrored 21% more of
+MPY's current; the CMFB then had to unbalance the DDA to pull CMC up, and the output CM stood 52 to 120 mV above
+VCMO at the five corners (extracted: 59 to 111 mV). Resized at the narrow fingers (MP2 one 4/2 finger, MP3 two
+of 1.8) the five corners came within -19 to +19 mV, but at ss with low res and cap at 105 C, where the bias
+current is nearly twice its typical value and the DDA's sinks are at the edge of saturation, the error was
+-77 mV against -23 mV with one finger of 4.8 (the OTA and CMFB with the bias cell at no swing, schematic), and that crossing's headroom
+fell from 93 to 24 mV. So each device is one finger as in the schematic, in rows D A B D: the output CM on the
+extraction is -15.3 to +14.5 mV from VCMO at the five corners (`signoff sim signoff/altcolsd.toml stb --corner C`,
+2026-12-21), and -24.8 to +26.3 mV on the schematic (the kit scales a corner's threshold shift with the instance's
+width, which for a schematic device of nf fingers is the whole width and for an extracted finger its own; with
+each multi-finger device split into its fingers the schematic reads the extraction's figures within 0.2 mV). The two rows are 4.5 um taller; the summing nodes' couplings
+in the table below read the same on their extraction.
 
 ## INP and INN: routing and shields
 
