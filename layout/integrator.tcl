@@ -691,6 +691,12 @@ v m3 $XOP $C0 $y_out1 0.38
 # rails and the first NMOS tap strip (no m2 crosses there)
 rect m3 0.74 [expr {$yin0 - 0.23}] 1.05 [expr {$y_in1 + 0.5}]
 rect m3 18.95 [expr {$yin0 - 0.23}] 19.26 [expr {$y_in1 + 0.5}]
+# INP's trunk widened to x = 1.15 over a wider piece of its shield for LINP um above the CMFB pairs' row, so that
+# INP carries as much capacitance as INN to everything but its own output (0.2 fF more before): in hold the outputs'
+# CM follows VCMO = VDDA/2, and unequal summing-node capacitance turns that ripple differential (Layout notes)
+set LINP 10.5
+rect m4 [expr {$XIP - 0.15}] $y_sh0 [expr {$XIP + 0.25}] [expr {$y_sh0 + $LINP}]
+rect m3 0.74 $y_sh0 1.16 [expr {$y_sh0 + $LINP}]
 foreach y [list [expr {$T1 + 0.21}] [expr {$T2 + 0.21}] [expr {$T3 + 0.21}] [lindex $y_taps 2]] {
     v12 1.0 $y; v12 19.0 $y
 }

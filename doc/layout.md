@@ -75,6 +75,12 @@ in the table below read the same on their extraction.
   INP's gate bar; both end at the same height, so INN runs on past its own bar: one length, mirror images.
 - Under each trunk an m3 VSS shield (0.31 um wide, the width the output trunk beside it leaves) from the first
   channel's INP/INN bus to the trunk's end, tied to the switch rows' VSS rails and the first NMOS strip.
+- Both summing nodes carry the same capacitance to everything but their own output (26.87 fF each, extracted): in
+  hold the output CM follows VCMO = VDDA/2, and through Ci each summing node takes a share of that ripple set by
+  its own capacitance, so a difference turns supply ripple into a differential error. INN carried 0.20 fF more;
+  INP's trunk is widened to x = 1.15 over a wider piece of its VSS shield for 10.5 um above the CMFB pairs' row
+  (0.206 fF). The psrr bench (tt, 20 samples, extracted) read 49.6 dB worst before and 53.2 dB after; with the
+  same 0.2 fF added in the bench from INP to VSS it read 53.0-53.4 dB, with 0.1-0.2 fF from VDDA to INP 48.5-47.5 dB.
 - Beside each trunk, from the CMFB pairs' row to the n-well, a VSS shield in m3 and m4 (x = 1.5 - 1.95 and
   18.05 - 18.5) between the trunk and the bias tracks at the core's sides (CMC and vcn on the left, X and vcp on
   the right). An m3 shield alone left the path over it from the m4 trunk to the m3 CMC track (0.13 fF).
@@ -120,6 +126,9 @@ too). The total is the victim's capacitance to every net.
 | X | 0.1064 / 0.1244 | 0.2018 / 0.1776 | -0.0954 / -0.0532 | 0 / 0 | 0 / 0 |
 | tail | 1.7563 / 1.6013 | 2.0733 / 1.6013 | -0.3170 / 0.0000 | 0 / 0 | 0 / 0 |
 | total | 31.94 / 36.71 | 31.02 / 36.88 | +0.92 / -0.16 | 7.14 / 7.15 | 7.14 / 7.15 |
+
+With INP's wider trunk piece (INP and INN: routing and shields) every row above reads the same but INP's total,
+36.92 fF (+0.04 fF against INN, the 0.04 fF being INP's larger coupling to its own output, 10.05 against 10.01 fF).
 
 VDDA, CMC and vbp into INP minus the same into INN: 1.370 fF before, 0.118 fF after (with vcp and X as well:
 1.036 and 0.061 fF). The four DAC gates couple nothing into RU or RL after; P1D and P2D (the VIN switches of
