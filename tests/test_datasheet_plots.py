@@ -138,33 +138,35 @@ def pulse(t, rise, fall, high=1.8):
 
 class Settle(unittest.TestCase):
     def table(self, taus, steps):
-        # two phi2 pulses, 10-60 ns and 110-160 ns, each an exponential step of its own time constant from its rise
-        t = np.arange(0, 200e-9, 0.01e-9)
-        p2 = pulse(t, 10e-9, 60e-9) + pulse(t, 110e-9, 160e-9)
+        # two long phi2 pulses, 10-260 ns and 310-560 ns, each an exponential step of its own time constant from
+        # its rise, on a 0.01 ns grid
+        t = np.arange(0, 600e-9, 0.01e-9)
+        p2 = pulse(t, 10e-9, 260e-9) + pulse(t, 310e-9, 560e-9)
         vod = np.zeros_like(t)
-        for t0, tau, step in zip((10e-9, 110e-9), taus, steps):
+        for t0, tau, step in zip((10e-9, 310e-9), taus, steps):
             vod += step * (1 - np.exp(-np.maximum(t - t0, 0.0) / tau))
         return {"time": list(t), "vod": list(vod), "p2": list(p2), "vdda": [1.8] * len(t)}
 
     @staticmethod
     def expected(tau, step):
-        # last moment the step is more than tol from its value 0.2 ns before P2 falls (49.8 ns after the rise)
-        return -tau * math.log(dp.SETTLE_TOL / abs(step) + math.exp(-49.8e-9 / tau))
+        # last moment the step is more than tol from its settled value (reached long before the window)
+        return tau * math.log(abs(step) / dp.SETTLE_TOL)
 
     def test_time_constants_read_back_in_both_orders(self):
         for taus in ((4e-9, 6e-9), (6e-9, 4e-9)):
             table = self.table(taus, (0.35, -0.35))
-            for after, tau, step in ((0.0, taus[0], 0.35), (100e-9, taus[1], -0.35)):
+            for after, tau, step, v_set in ((0.0, taus[0], 0.35, 0.35), (300e-9, taus[1], -0.35, 0.0)):
                 s = dp.settle_step(table, after)
                 self.assertAlmostEqual(s["t_settle"], self.expected(tau, step), delta=0.02e-9)
                 self.assertAlmostEqual(s["t0"], 10e-9 + after, delta=0.02e-9)
-                self.assertAlmostEqual(s["t1"], 60e-9 + after, delta=0.02e-9)
+                self.assertAlmostEqual(s["t1"], 260e-9 + after, delta=0.02e-9)
+                self.assertAlmostEqual(s["v_end"], v_set, delta=1e-6)
 
     def test_a_bench_that_printed_another_settling_time_fails(self):
         # checked before anything is drawn: 4 ns and 0.35 V settle in 27.6 ns, the log says 35.38
         log = os.path.join(tempfile.mkdtemp(), "run.log")
         with open(log, "w") as stream:
-            stream.write("t_settle_a_ns = 35.38\n")
+            stream.write("t_settle_a_ns = 35.38\ntphi2_ns = 46\n")
         with self.assertRaises(DecodeError):
             dp.draw_settle(self.table((4e-9, 6e-9), (0.35, -0.35)), log, os.devnull)
 
@@ -175,7 +177,7 @@ class Settle(unittest.TestCase):
 
     def test_no_phi2_after_the_time_fails(self):
         with self.assertRaises(DecodeError):
-            dp.settle_step(self.table((4e-9, 4e-9), (0.35, 0.35)), 150e-9)
+            dp.settle_step(self.table((4e-9, 4e-9), (0.35, 0.35)), 350e-9)
 
     def test_a_missing_column_fails(self):
         table = self.table((4e-9, 4e-9), (0.35, 0.35))

@@ -38,7 +38,8 @@ FS, NBITS, KSIG, BAND, RIPPLE = modelbench.FS, modelbench.NBITS, modelbench.KSIG
 LEVELS_DBFS = [-80, -75, -70, -65, -60, -55, -50, -45, -40, -35, -30, -25, -20, -15, -10, -5, -3, 0]
 SNDR_LIMIT_DB = 60.0             # the specification's SNDR at -3 dBFS
 SETTLE_TOL = 0.001 * 0.35        # 0.1% of the full-scale step at g = 1/4, as benches/settle.sp
-SETTLE_END = 0.2e-9              # settle.sp reads the end of phi2 0.2 ns before P2 falls
+SETTLE_END = 1e-9                # settle_measure.inc averages the settled value over the 20 ns that end 1 ns
+SETTLE_WINDOW = 20e-9            # before the long phi2's P2 falls
 BIT_VALID = 8e-9                 # BIT is valid 8 ns after phi1 rises (the ports table's BIT timing)
 MODEL_KEYS = ("A0", "A1", "EPS", "VOS", "VN", "PSR", "VCMP", "VCLIP", "SEED")
 FIGURE = deckrun.FIGURE   # a "name = number" line, as the command benches read them
@@ -171,19 +172,28 @@ def first_after(edges, when, what):
 
 
 def settle_step(table, after, tol=SETTLE_TOL):
-    """benches/settle.sp's reading of the test whose phi2 rises first after `after` (s): P2's rise t0 and fall t1
-    (at half VDDA's last value), OUTP - OUTN at t0 and at the end (t1 - 0.2 ns), and t_settle, the last moment
-    in t0 .. end that the output is more than tol from its end value, from t0 (0 if never)."""
-    time = words.column(table, "time")
-    vod, p2, vdda = (words.column(table, name) for name in ("vod", "p2", "vdda"))
+    """benches/settle.sp's reading (benches/inc/settle_measure.inc) of the test whose long phi2 rises first after
+    `after` (s): P2's rise t0 and fall t1 (at half VDDA's last value), OUTP - OUTN at t0, the settled value (its
+    average over the 20 ns that end 1 ns before P2 falls) and t_settle, from t0 to the last moment before that
+    window that the output leaves the band of tol about the settled value (interpolated; 0 if never)."""
+    time = np.asarray(words.column(table, "time"), dtype=float)
+    vod, p2, vdda = (np.asarray(words.column(table, name), dtype=float) for name in ("vod", "p2", "vdda"))
     vth = 0.5 * vdda[-1]
-    t0 = first_after(words.rising_edges(time, p2, vth), after, "P2 rise")
-    t1 = first_after(falling_edges(time, p2, vth), t0, "P2 fall")
-    t_end = t1 - SETTLE_END
-    v0, v_end = words.value_at(time, vod, t0), words.value_at(time, vod, t_end)
-    outside = [t for t, v in zip(time, vod) if t0 < t < t_end and abs(v - v_end) > tol]
-    return {"t0": t0, "t1": t1, "t_end": t_end, "v0": v0, "v_end": v_end,
-            "t_settle": (max(outside) - t0) if outside else 0.0}
+    t0 = first_after(words.rising_edges(list(time), list(p2), vth), after, "P2 rise")
+    t1 = first_after(falling_edges(list(time), list(p2), vth), t0, "P2 fall")
+    w0, w1 = t1 - SETTLE_WINDOW - SETTLE_END, t1 - SETTLE_END
+    grid = np.linspace(w0, w1, 401)
+    v_set = float(np.mean(np.interp(grid, time, vod)))
+    v0 = float(np.interp(t0, time, vod))
+    inside = (time > t0) & (time < w0)
+    excess = np.where(inside, np.abs(vod - v_set) - tol, -tol)
+    t_settle = 0.0
+    for i in range(len(time) - 1, 0, -1):
+        if excess[i - 1] > 0 >= excess[i]:
+            t_cross = time[i - 1] + (time[i] - time[i - 1]) * excess[i - 1] / (excess[i - 1] - excess[i])
+            t_settle = t_cross - t0
+            break
+    return {"t0": t0, "t1": t1, "w0": w0, "w1": w1, "v0": v0, "v_end": v_set, "t_settle": t_settle}
 
 
 def wake_marks(table):
@@ -279,13 +289,15 @@ def draw_spectrum(bits, log, out):
 
 def draw_settle(table, log, out):
     step = settle_step(table, 1.0e-6)
-    printed = need(read_figures(log), "t_settle_a_ns", log)
+    figures = read_figures(log)
+    printed = need(figures, "t_settle_a_ns", log)
+    normal_end = step["t0"] + 1e-9 * need(figures, "tphi2_ns", log)
     if abs(step["t_settle"] * 1e9 - printed) > 0.01:
         raise DecodeError(f"t_settle of test A {step['t_settle'] * 1e9:.3f} ns is not the bench's {printed:.3f} ns")
     time = np.array(words.column(table, "time"))
     vod = np.array(words.column(table, "vod"))
     p2 = np.array(words.column(table, "p2"))
-    keep = (time > step["t0"] - 5e-9) & (time < step["t1"] + 5e-9)
+    keep = (time > step["t0"] - 5e-9) & (time < step["t0"] + 100e-9)
     t = (time[keep] - step["t0"]) * 1e9
     plt = pyplot()
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.2))
@@ -294,16 +306,16 @@ def draw_settle(table, log, out):
     b = a1.twinx()
     b.plot(t, p2[keep], lw=0.7, color="0.6", label="P2")
     b.set_ylabel("P2 (V)", fontsize=8)
-    a1.set_title("integrator settling, test A: full-scale step in phi2 (VIN at 0.99 of the span, DAC at VMIN);\n"
-                 "tt, extracted integrator core (bench settle)", fontsize=8)
+    a1.set_title("integrator settling, test A: full-scale step in a long phi2 (VIN at 0.99 of the span, DAC at\n"
+                 "VMIN); tt, extracted integrator core (bench settle); the first 100 ns of 250", fontsize=8)
     err = (vod[keep] - step["v_end"]) * 1e3
     a2.plot(t, err, lw=1)
     a2.axhspan(-SETTLE_TOL * 1e3, SETTLE_TOL * 1e3, color="g", alpha=0.2, label="0.1% of 0.35 V")
     a2.axvline(step["t_settle"] * 1e9, color="k", ls="--", lw=0.8,
                label=f"t_settle {step['t_settle'] * 1e9:.2f} ns")
-    a2.axvline((step["t_end"] - step["t0"]) * 1e9, color="0.4", lw=0.8, label="end value read")
+    a2.axvline((normal_end - step["t0"]) * 1e9, color="0.4", lw=0.8, label="a normal phi2 ends")
     a2.set_ylim(-3, 3)
-    a2.set_ylabel("from the end value (mV)")
+    a2.set_ylabel("from the settled value (mV)")
     a2.set_xlabel("time from P2 rise (ns)")
     a2.legend(fontsize=7, loc="upper right")
     for a in (a1, a2):

@@ -94,8 +94,10 @@ release with tools/ones.py, runs the model at the VIN seen there and prints coun
 
 ## ota_dc.sp
 
-The OTA with its CMFB and the bias cell, a bench servo holding OUTP - OUTN at 0, +/-0.35 V and past both
-rails: prints vos_mv (the input that holds the output at 0), a0 and a1 (the gain at 0 and at the full swing,
+The drawn core's OTA (integrator_probe, held in phi1 so that the Cs switches leave the summing nodes; design
+review U2) with its CMFB and the bias cell, a bench servo on the summing nodes holding OUTP - OUTN at 0, +/-0.35 V and past both
+rails: prints vos_mv (the input that holds the output at 0; zero at the nominal draw, the extraction being
+capacitance only), a0 and a1 (the gain at 0 and at the full swing,
 from a 20 mV move) and vclip_v (the output where a 3 V target leaves it), for the model.
 
 ## modelbench.py
@@ -103,3 +105,61 @@ from a 20 mV move) and vclip_v (the output where a 3 V target leaves it), for th
 The command benches `model` and `agree`: the model's parameters from ota_dc, settle (residual_ppm), noise
 (total_in_mv), psrr (psrr_db, with the deck's own mismatch draw) and cmp (errors) at signoff's corner, then the
 model. doc/model.md has the whole of it.
+
+## blockbench.py and the probed core
+
+The drawn core's loops close inside the cell, so the block benches that break them or drive the OTA open-loop
+(stb.sp, noise.sp, ota_dc.sp) instantiate integrator_probe: tools/probe.py's copy of the corner's integrator
+(the extraction, or spice/integrator.spice with --schematic) with the OTA's output devices moved onto OUTP_O and
+OUTN_O (everything else on the output nets stays on OUTP and OUTN, the load side) and the summing nodes brought
+out as INP and INN; it also names the Cs switches' noise vectors for the noise referral. `python3
+benches/blockbench.py DECK` runs a deck so at signoff's corner and prints its figures (the stb bench); the model
+bench does the same for ota_dc and noise.
+
+## stb.sp
+
+Loop gains of the drawn core by Tian's double injection at the OTA's outputs: four copies of integrator_probe,
+each biased by its own bias cell and loaded by the comparator in reset, held in phi2 (P2, P2D, P2H on) or phi1
+(P1, P1D, P1H on), with the probe antiphase (DM) or in phase (CM). pm_dm_deg and pm_cm_deg are the worse of the
+two phases; op_vcm_out_v and op_vcmo_v are the operating point's output CM and VCMO; stb.dat holds |T| and
+phase for the datasheet. No wire estimate: the output nets carry what the extraction gives them.
+
+## noise.sp
+
+The drawn core held in phi2 (integrator_probe, the comparator in reset on the outputs), .noise of v(inp, inn),
+referred by inc/noise_refer.inc: the OTA's term from the summing nodes' noise less the Cs switches' (named by
+tools/probe.py), kT/Cs beside it (Cs read from a unit at the corner's cap setting). An estimate from .noise.
+
+## psrr.sp
+
+The drawn core held in phi1 (P1, P1D, P1H at VDDA, as the phase generator drives them), the bias cell on the
+same VDDA, the comparator clocked by phi1 as the load; RST clears the integrator for 3 us, then 10 mV of 10 kHz
+rides on VDDA for two whole periods (10 to 210 us). inc/psrr_measure.inc reads each trace's 10 kHz part from
+its time derivative (a linear drift of the held outputs reads zero; tests/test_psrr_measure.py) and prints
+psrr_db (differential) and psrr_cm_db; drift_mv is the held outputs' differential drift over the record.
+Judged over 20 fixed-seed samples at tt (the kit's mismatch on), on the extraction (design review U1).
+
+## step.sp
+
+The drawn core's one-cycle open-loop step (design review U4): eight tests, each after a reset, BIT held from the
+bench, VIN through the pixel at levels near each reference; the effective VMAX and VMIN (where the step crosses
+zero, from the two levels next to each reference: the step is bowed in VIN) against the pins, in LSB of the
+span (vmax_err_lsb, vmin_err_lsb, step_err_lsb the larger), with the three-level line printed beside (k0, k1,
+fit_dev_uv). Row step_ref (32 LSB) at every corner.
+
+## wake.sp
+
+Power-down release to the first valid bit of one column, and beside it a second modulator (bias, phase generator,
+integrator, comparator, no logic) on copies of the testbed's sources with PD low from the start, released at
+the same instant, as the settled reference (design review U7): at each comparator decision the column's VCMO,
+IB_OTA, IB_CMFB, output common mode and VIN are compared with the reference's; each t_* is the last decision
+outside 1%, from PD's fall; t_wake_us is the first valid decision after all of them and rst_int's release.
+
+## refload.sp (make refload)
+
+One column at the far end of a shared reference line (r_line, lumped, with c_line at the column) from a buffer
+of output resistance r_out, and the other 999 columns as a lumped switched load on the same node: their Cs
+switched by a copy of the phase generator cell on the column's own BIT (a uniform row, the coherent worst case).
+The word's ideal is taken at the buffer's outputs VMAXB and VMINB (written as vmax and vmin for tools/words.py),
+so the line's drop and settling count as error. Level 0.211 of the span, where a drop on both references moves
+the word most. Not a CI row: design review U8, Recorded runs of the make targets.
