@@ -1,5 +1,5 @@
 * column: one row at 0.618 of the span after wake-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * the whole altcolsd column on transistors; 50 mV peak-to-peak 10 kHz ripple on VDDA (testbed.inc)
 .include inc/column.inc
 * the pixel sits at 0.618 of the span (a golden-ratio level, finding R8 of the design review) from the start

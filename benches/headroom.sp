@@ -10,7 +10,7 @@ vbg vbg 0 {vdd}
 iref_bg ref_bg 0 dc 2u
 xmbg1 ref_bg ref_bg vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xmbg2 ibias ref_bg vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-* the column line's 10 uA load: a pixel follower from its 3.3 V supply onto the ICOL pin
+* the column line's 16 uA load: a pixel follower from its 3.3 V supply onto the ICOL pin
 vpix vpix 0 3.3
 vpg pg 0 2.3
 xmpix vpix pg icol 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,5 +1,5 @@
 * mismatch: whole column under the kit's mismatch models, two rows
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * design review T10: each fixed-seed sample converts two levels; the decoder prints each row's signed error
 * (row<k>_dev_lsb), their mean (offset_lsb, the column's fixed pattern before trim) and the error of the
 * difference of the two words (diff_err_lsb, where the offset cancels). `make mismatch` runs 8 samples at

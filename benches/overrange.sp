@@ -1,5 +1,5 @@
 * overrange: recovery from an over-range row
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 .include inc/column.inc
 * row 1 sits 100 mV above VMAX (1.35 V at the pin, f = 0.80/0.70 of the span): BIT stays 1 and the integrator
 * clips within about 30 cycles; row 2 is at 0.99 of the span. The pixel steps at row 2's ROW strobe

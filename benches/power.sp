@@ -16,7 +16,7 @@ rrow row_src ROW 100
 save i(vsup_a) i(vam_ibias) i(vsup_pix) VDDA BIT xdut.xmod.p1 xdut.xmod.rst xdut.xmod.p1h xdut.xmod.p1l xdut.xmod.p2h xdut.xmod.p2l
 run
 * analog current = I(VDDA) + I(IBIAS) (the IBIAS pin's reference current counts, finding R10); the pixel
-* follower's 10 uA comes from the pixel supply and is printed apart (i_pixel_ua); I(VDDD) is not printed: the
+* follower's 16 uA comes from the pixel supply and is printed apart (i_pixel_ua); I(VDDD) is not printed: the
 * logic runs in Icarus, so VDDD here feeds only the bench's own loads
 meas tran i_vdda avg i(vsup_a) from=2.61u to=53.81u
 meas tran i_ibias avg i(vam_ibias) from=2.61u to=53.81u

@@ -29,7 +29,7 @@ iref bref 0 2u
 xbr bref bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbo IBIAS bref vbg vbg sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 * the bias cell on the same VDDA, so that the ripple reaches IB_OTA, IB_CMFB and VCMO as in the column (review T3);
-* its ICOL pin is the column line's 10 uA load
+* its ICOL pin is the column line's 16 uA load
 xbias VDDA 0 pd IBIAS VIN VCMO IB_OTA IB_CMFB bias
 * hold (phi1, BIT = 1): P1, P1D and P1H high at VDDA, as the phase generator's inverters on VDDA drive them
 * (ripple and all); P2, P2D, P2H, P2L and P1L low. RST high for the first 3 us (the bias is up in 0.4 us), then low

@@ -1,12 +1,12 @@
 * rows: three rows through the pixel
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * the whole altcolsd column on transistors
 .include inc/column.inc
 * rows at 0.038, 0.382 and 0.962 of the span (golden-ratio levels, finding R8)
 .param x1={1e-15*(pwr(10, 7*0.038) - 1)} x2={1e-15*(pwr(10, 7*0.382) - 1)} x3={1e-15*(pwr(10, 7*0.962) - 1)}
 * the pixel starts at the third row's level, so every row begins with a change through the pixel; the level
 * steps (10 ns edge) at each ROW strobe's rise, 50 ns before the CLK rise that starts the window, and the
-* column line then settles through the follower against the macro's 10 uA load
+* column line then settles through the follower against the macro's 16 uA load
 vxph XPH 0 pwl(0 {x3} 2.56u {x3} 2.57u {x1} 53.76u {x1} 53.77u {x2} 104.96u {x2} 104.97u {x3})
 vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 rpd pd_src PD 100

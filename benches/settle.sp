@@ -1,6 +1,6 @@
 * settle: integrator settling to 0.1% of a full-scale step, against the settled value of a long phi2
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* the pixel model drives VIN, loaded by the bias cell's x5 IBIAS mirror, so the column line's kick and
+* the corner's models come from signoff (signoff sim, signoff run)
+* the pixel model drives VIN, loaded by the bias cell's x8 IBIAS mirror, so the column line's kick and
 * recovery are in the step (design review R6)
 .include inc/testbed.inc
 .include ../spice/integrator.spice

@@ -1,8 +1,8 @@
 * step: the integrator's one-cycle open-loop step and its effective references
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 * design review U4: the drawn core's effective VMAX and VMIN, the VIN at which one cycle's step of
 * OUTP - OUTN crosses zero with BIT held at 1 and at 0. The testbed's supplies, reference sources (100 Ohm,
-* 1 pF), clock and pixel; the pixel drives VIN, loaded by the bias cell's x5 IBIAS mirror, as in the settle bench
+* 1 pF), clock and pixel; the pixel drives VIN, loaded by the bias cell's x8 IBIAS mirror, as in the settle bench
 .include inc/testbed.inc
 .include ../spice/integrator.spice
 * Eight tests, one cycle each after a reset, 0.5 us apart from 1.0 us. RST_IN falls 30 ns before the test's CLK

@@ -1,5 +1,5 @@
 * wake: power-down release to the first valid bit of one altcolsd column
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the corner's models come from signoff (signoff sim, signoff run)
 .include inc/column.inc
 .param level=0.618
 vxph XPH 0 dc {1e-15*(pwr(10, 7*level) - 1)}

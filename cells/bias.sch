@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 920 -200 0 1 {name=l33 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 920 -140 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {res_high_po W=0.35 L=57, about 57 kOhm (325 ohm/sq): sets I; vr = R*I, 0.09-0.16 V} 1070 -190 0 0 0.2 0.2 {}
-T {Outputs: PMOS copies of M3 (same W, L: 1:1)} 1740 -1090 0 0 0.3 0.3 {}
+T {Outputs: PMOS copies of M3, 1.2:1} 1740 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1000 0 0 {name=M5
-W=4
+W=4.8
 L=4
 nf=1
 mult=1
@@ -164,9 +164,9 @@ C {devices/lab_pin.sym} 1820 -970 0 1 {name=l36 sig_type=std_logic lab=IB_OTA}
 C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l37 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l38 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l39 sig_type=std_logic lab=VDDA}
-T {2 uA (tt) to the OTA's NMOS diode; flat within 1.5% from 0.4 to 1.2 V at 1.62 V, ss, -40 C} 1950 -1020 0 0 0.2 0.2 {}
+T {2.4 uA (tt) to the OTA's NMOS diode, W 4.8 against M3's 4: the OTA's gm for the settling row at ss (design review U6, extracted: 45.8 ns at ss_hot with the x8 column load alone, 42.9 ns with both); 1.3:1 read 41.8 ns but took the headroom at ss, low res and cap, 105 C to -2 mV} 1950 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -800 0 0 {name=M6
-W=4
+W=4.8
 L=4
 nf=1
 mult=1
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1820 -770 0 1 {name=l40 sig_type=std_logic lab=IB_CMFB}
 C {devices/lab_pin.sym} 1820 -830 0 1 {name=l41 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l42 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-T {2 uA to the CMFB's NMOS diode} 1950 -820 0 0 0.2 0.2 {}
+T {2.4 uA to the CMFB's NMOS diode: the same 1.2:1 as M5, so that the CM loop keeps its balance with the OTA} 1950 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=M7
 W=2
 L=0.5
@@ -337,7 +337,7 @@ C {devices/lab_pin.sym} 2720 30 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l74 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {PD: vn to VSS; the core restarts from here through M11-M13} 2850 -20 0 0 0.2 0.2 {}
-T {IBIAS diode and the x5 column load} 3540 -1090 0 0 0.3 0.3 {}
+T {IBIAS diode and the x8 column load} 3540 -1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -1000 0 0 {name=M15
 W=4
 L=2
@@ -396,9 +396,9 @@ C {devices/lab_pin.sym} 3580 -800 0 0 {name=l86 sig_type=std_logic lab=nib}
 C {devices/lab_pin.sym} 3620 -800 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {IBIAS diode, 2 uA: long L for output resistance of the copy} 3750 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -600 0 0 {name=M17
-W=10
+W=16
 L=4
-nf=5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 3620 -630 0 1 {name=l88 sig_type=std_logic lab=ICOL}
 C {devices/lab_pin.sym} 3620 -570 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3580 -600 0 0 {name=l90 sig_type=std_logic lab=nib}
 C {devices/lab_pin.sym} 3620 -600 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {x5 (5 fingers of M16): 10 uA column load, saturated from 0.3 V; L=4: rout about 2 MOhm} 3750 -620 0 0 0.2 0.2 {}
+T {x8 (8 fingers of M16): 16 uA column load, saturated from 0.3 V; L=4: rout about 1.3 MOhm. Not the architecture's x5 (10 uA): the column line recovers from Cs's charge with tau 14.8 ns at ss_hot at 10 uA, and the settling row (45 ns) needs it faster (design review U6)} 3750 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -400 0 0 {name=M18
 W=0.42
 L=0.5

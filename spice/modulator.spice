@@ -2,7 +2,7 @@
 .include integrator.spice
 * RST_INT comes from col_logic; PD (high = off) powers everything down
 .subckt modulator VDDA VSS VIN VMAX VMIN IBIAS CLK PD RST_INT BIT BITB
-* the column's VIN pin is also where the bias cell's x5 IBIAS mirror (ICOL) sinks the pixel follower's load current
+* the column's VIN pin is also where the bias cell's x8 IBIAS mirror (ICOL) sinks the pixel follower's load current
 xbias VDDA VSS PD IBIAS VIN VCMO IB_OTA IB_CMFB bias
 xph   VDDA VSS CLK PD RST_INT BIT P1 P1D P2 P2D P1H P1L P2H P2L RST phasegen
 xint  VDDA VSS VIN VMAX VMIN P1 P1D P2 P2D P1H P1L P2H P2L RST IB_OTA IB_CMFB VCMO OUTP OUTN integrator

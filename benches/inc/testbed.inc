@@ -37,22 +37,23 @@ xmbg2 ibias_m ref_bg VBG VBG sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.1
 vam_ibias ibias_m IBIAS dc 0
 * ---- pixel: log law, replica for the follower's Vgs, follower, column line
 * a log pixel y = a + b log10(c + x), b = 0.1 V/decade, c = 1 fA dark current. The offset a is VMIN plus the
-* follower's Vgs at 10 uA, taken from a replica of the follower (same device, 10 uA, drain near 3.3 V, source
+* follower's Vgs at its load, taken from a replica of the follower (same device, 16 uA, drain near 3.3 V, source
 * at the wanted level, gate set by a bench servo), so that the photocurrent x sets the line at
 * VMIN + b log10(1 + x/c): x = c (10^(7 f) - 1) puts it at f of the 0.70 V span. The row's photocurrent is
 * the node XPH, in amps written as volts.
-* The replica is the follower's twin held at the follower's own operating point: 10 uA, its source at the
+* The replica is the follower's twin held at the follower's own operating point: the macro's column load of
+* 16 uA (8 x IBIAS), its source at the
 * wanted level pix_vt and its drain near the pixel supply. A bench servo (ideal, outside the macro) drives
-* its gate until the 10 uA source into its drain balances: pix_grep = pix_vt + Vgs(10 uA, Vds ~ 2.3 V).
+* its gate until the 16 uA source into its drain balances: pix_grep = pix_vt + Vgs(16 uA, Vds ~ 2.3 V).
 blog pix_vt 0 V = {vmin_v} + 0.1*log10(1 + max(v(XPH), 0)/1e-15)
 vsup_rep VREP 0 dc 3.3
-irep VREP pix_rd dc 10u
+irep VREP pix_rd dc 16u
 xmrep pix_rd pix_grep pix_vt 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 erep pix_grep 0 pix_rd pix_rdset 200
 vrdset pix_rdset 0 dc 3.28
 crep pix_rd 0 1p
 bpix pix_g 0 V = v(pix_grep)
 * the pixel drives the gate of a kit 5 V nfet source follower (W 2, L 0.5) on the 3.3 V pixel supply; its
-* source is the column line (1.5 pF) and its load is the macro's x5 IBIAS mirror
+* source is the column line (1.5 pF) and its load is the macro's x8 IBIAS mirror
 xmpix VPIX pix_g VIN 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 ccol VIN 0 1.5p
