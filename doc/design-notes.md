@@ -284,6 +284,84 @@ corner named) unless a note says otherwise.
    mult. At a level of 0.48 the word then did not move with 10 Ohm of line (662 uV on each reference): the drops
    on VMAX and VMIN cancel near mid-scale; the bench now converts at 0.211, where x (1 - x)(1 - 2x) is largest.
 
+## the drawn core redrawn (design review U1, U4, U5; doc/layout.md)
+
+1. LVS reported OUTN shorted to VSS. Cause: the bottom edge of a new m3 shield touched the OUTN channel bus;
+   shapes of one layer merge, so DRC cannot see it. Fix: the shield starts 0.3 um above the bus.
+2. LVS reported OUTP shorted to VSS. Cause: a shield's tie via at a tap strip landed on the OUTP m2 line of the
+   CMFB pairs' row. Fix: ties only where no m2 crosses.
+3. LVS found floating fold-sink sources once the NMOS region grew taller. Cause: the substrate guard columns had a
+   fixed height. Fix: they run to the last NMOS strip, computed from the layout.
+4. CMC still reached the INP trunk by 0.13 fF. Cause: an m3 shield beside an m4 trunk leaves a path over it to
+   the m3 tracks beyond. Fix: shields in both m3 and m4.
+5. P1L coupled into RL and P2L into RU by 8.7 aF each (an effective VMIN 0.7 mV high, review U4). Cause: their
+   pin stubs ran down to the foot of the channel, beside the RL/RU bus. Fix: shorter stubs, alike in both
+   channels; the step bench then reads the effective VMIN within 6.2 LSB at tt (+65.4 LSB before).
+6. VDDA coupled into INP 0.40 fF more than into INN. Cause: what lay beyond each input gate bar's tap strip
+   differed (PMOS rows above INP's bar, the n-well edge below INN's). Fix: m2 VDDA lines over both strips (0.02 fF).
+7. Spacing errors (li, mcon) on the L = 0.5 end dummies: a bottom gate pad next to a tap strip. Fix: each dummy
+   tied through its top pad to its outer contact.
+8. The drawn core's output common mode sat 59 to 111 mV above VCMO (benches on the drawn core, note 7 of the
+   benches on the drawn core). Cause: MP2 and MP3 were drawn as two narrow fingers each (2.1 and 2.4 um), which
+   fall in another width bin of the kit's pfet models: at tt two 2.1 um fingers carry 32% more current than one
+   4.2 um finger from the same vbp, two 2.4 um fingers of MP3 21% more; LVS merges the fingers and does not see
+   it. The schematic with the drawn fingers showed the same error, and the headroom crossings failed there
+   (-0.077 V at ss with low res and cap, 105 C). Fix: MP2 and MP3 drawn as one finger each, as the schematic has
+   them (rows D A B D): the output CM within -15 to +15 mV of VCMO at the five corners, extracted.
+9. Resizing MP2 and MP3 at the narrow fingers instead balanced the five corners but left -77 mV at ss with low
+   res and cap, 105 C. Cause: the correction is a small difference of large currents that moves over corners,
+   and the DDA's gain is lowest there. Not taken.
+10. psrr read 49.6 dB worst with MP2 and MP3 mended. Cause: INN carried 0.20 fF more capacitance than INP to
+   everything but its own output; in hold the outputs' CM follows VCMO = VDDA/2, and unequal capacitance turns
+   it differential (0.2 fF added from INP to VSS in a copy of the bench gave 53.0-53.4 dB). Fix: a piece of
+   INP's trunk widened over its shield (0.206 fF): 53.2 dB worst of 20.
+11. Schematic and extraction differ by up to 12 mV of output CM at ss and ff. Cause: the kit scales a corner's
+   threshold shift with the instance's width, and a schematic device of nf fingers passes its whole width while
+   an extracted finger passes its own. Left: with every multi-finger device split into single-finger instances
+   the two agree within 0.2 mV, and the headroom rows still hold (0.080 V at worst).
+
+## settling against the settled value (design review U6)
+
+1. The old settle bench read 40.3 ns worst where the settled value gives 61.8 ns (ss_cold). Cause: it took its
+   reference 0.2 ns before phi2 ended, so a tail still moving dragged the reference with it. Fix: each test's
+   phi2 held 250 ns by a shaped CLK, the settled value its last 20 ns, and a reference that still moves (over 100
+   ppm in 100 ns) or a phi2 under 200 ns fails the row (benches/inc/settle_measure.inc, tested on known poles).
+2. The slow tail: the summing nodes' common mode drifted with about 20-25 ns while the outputs sat near triode.
+   Cause: the output CM error of the drawn core (the drawn core redrawn, note 8). Fix: MP2 and MP3 as one
+   finger; settle at ss_cold 43.6 ns, ss_hot 51.1 ns.
+3. ss_hot still missed (51.1 ns). Cause: the column line. Cs's charge dips VIN by about 16 mV at phi2's start,
+   and the pixel follower at 10 uA into 1.5 pF recovers with tau 14.8 ns at ss_hot (9.6 ns at ss_cold); the dip
+   reaches the output at 0.38 of its size. With an ideal VIN ss_hot settles in 29-39 ns; more OTA current alone
+   (up to 2.6 times) left it at 46-49 ns. Fix: the column load x8 (16 uA) and IB_OTA, IB_CMFB 1.2 times the core
+   current: 33.6 (tt) to 42.5 ns (ss_hot), extracted. Tried and not taken: 1.3 times with x8 (41.8 ns, but the
+   headroom at ss with low res and cap, 105 C read -2 mV), 1.15 times with x10 (42.0 ns, 20 uA of pixel
+   current), 1.0 with x12 (44.0 ns); a 5:4 bias ratio that offset the old CM error (48.7 ns at ss_hot; with the
+   mended drawing it put the CM 70-250 mV below VCMO).
+4. Candidates ruled out by measurement: equal summing-node parasitics (31.48 fF each in a copied netlist) moved
+   t_settle by 0.9 ns at most; closing the left plates together with P2 shifted it by 1.0 ns; a weaker CMFB
+   (M6 at 0.6-0.8 of its width) 40-46 ns at ss_cold and a stronger one (1.3 times) 79 ns.
+5. Hand runs of a deck without the sign-off's `.spiceinit` (ngbehavior=hsa) put the bias at 1.34 uA, not 2.0:
+   multi-finger devices read wrongly. Every figure here comes from signoff sim.
+
+## true references: the words' ideal, the wake row, the step bench (design review U3, U4, U7, U9)
+
+1. The words' ideal moved by up to 56 LSB with the instant the pins are read. Cause: P1 and P2 open about 1 ns
+   before P1D and P2D and kick VMIN by up to -2.4 mV for about 1 ns (100 Ohm, 1 pF reference lines). Fix:
+   tools/words.py reads VIN, VMAX and VMIN 5 ns before each P1D and P2D fall (2 to 10 ns give the same within
+   0.3 LSB), and the whole-column benches write their tables at the solver's own points, not linearized.
+2. The step bench's line through three levels misplaced the effective VMIN by up to 35 LSB (+29.6 where the
+   crossing reads +52.8 at ss_cold, old layout). Cause: the one-cycle step is bowed in VIN (up to 0.35 mV on the
+   extraction, 59 uV on the schematic). Fix: each reference's crossing from the two levels next to it.
+3. A second run of the wake deck with PD held low (alterparam, reset) was voided. Cause: d_cosim does not come back
+   after a reset, and one simulation runs one Icarus engine. Fix: a second modulator without logic in the same
+   deck, on copies of the testbed's sources.
+4. The wake comparison first read t_vcm_out 1.41 us and t_wake 1.52 us at ss_cold. Cause: the outputs' common
+   mode follows the differential state (up to 1.5%), and the two modulators' states differed. Fix: compare at
+   decisions, and release both integrators together.
+5. The model added the OTA's offset at full weight. Cause: each branch's right plate sits on one summing node,
+   so the input-referred offset enters the charge as Cs VOS against 2 Cs VIN. Fix: vin - VOS/2 (doc/model.md),
+   checked by `make model-offset`.
+
 ## decimator bench and sweep around the model (tb_dec, tb_sweep)
 
 1. WORD unknown at the bench's first look (35 ns). Cause: PD was high from time 0 by its declaration, which
