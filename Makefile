@@ -129,9 +129,10 @@ noise-known: all
 	$(SIM) benches/design.toml noise_known --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/runs/noise_known -j 1
 
 # design review U8: one column at the far end of a shared reference line with 999 columns as a switched load,
-# the word's ideal at the reference buffer, over the line's resistance (benches/refload.sp, at tt)
+# the word's ideal at the reference buffer, over the line's resistance and the buffer's (benches/refload.sp, at tt)
 refload: all
-	$(SIM) benches/design.toml refload --corner tt --at r_line=0.01,3,10,30 --out build/runs/refload -j 4
+	$(SIM) benches/design.toml refload --corner tt --at r_line=0.01,30,100,200,300 --out build/runs/refload/line -j 4
+	$(SIM) benches/design.toml refload --corner tt --at r_out=30,100 --out build/runs/refload/buffer -j 2
 
 # design review T1: input-referred noise per sample (the OTA's term and kT/Cs) at every corner, for the model
 noise: all
