@@ -73,12 +73,12 @@ extraction). It simulates these decks again in its own folder, reads their print
 
 | parameter | deck | figure | note |
 |---|---|---|---|
-| A0, A1 | benches/ota_dc.sp | a0, a1 | OTA, CMFB and bias cell; a servo holds OUTP - OUTN at 0 and +/-0.35 V; gain from a 20 mV move (schematic) |
-| VCLIP | benches/ota_dc.sp | vclip_v | the output where a 3 V target leaves it (schematic) |
-| VOS | benches/ota_dc.sp | vos_mv | the input that holds the output at 0; without mismatch it is the systematic offset only (schematic) |
-| EPS | benches/settle.sp | residual_ppm | the worst of four full- and half-scale steps: the last 8 ns of phi2 extrapolated (Aitken) to the step's end (extracted integrator) |
-| VN | benches/noise.sp | total_in_mv | kT/Cs and the OTA's term per sample, an estimate from .noise (design review T1; schematic) |
-| PSR | benches/psrr.sp | psrr_db | differential output per volt of VDDA at 10 kHz in the hold configuration, with the deck's own fixed-seed mismatch draw: without mismatch the circuit has no path from VDDA to OUTP - OUTN (schematic) |
+| A0, A1 | benches/ota_dc.sp | a0, a1 | the drawn core's OTA and CMFB (integrator_probe, held in phi1) with the bias cell; a servo on the summing nodes holds OUTP - OUTN at 0 and +/-0.35 V; gain from a 20 mV move (extracted, design review U2) |
+| VCLIP | benches/ota_dc.sp | vclip_v | the output where a 3 V target leaves it (extracted) |
+| VOS | benches/ota_dc.sp | vos_mv | the input that holds the output at 0; without mismatch it is the systematic offset only, zero on a capacitance-only extraction (extracted) |
+| EPS | benches/settle.sp | residual_ppm | the worst of four full- and half-scale steps: the error left where a normal phi2 ends, against the settled value of a 250 ns phi2 (extracted integrator, design review U6) |
+| VN | benches/noise.sp | total_in_mv | kT/Cs and the OTA's term per sample, an estimate from .noise, on the drawn core held in phi2 (design review T1, U2; extracted) |
+| PSR | benches/psrr.sp | psrr_db | differential output per volt of VDDA at 10 kHz, the drawn core in hold (a transient), with the deck's own fixed-seed mismatch draw (extracted, design review U1) |
 | VCMP | benches/cmp.sp | errors | the bench resolves every +/-50 uV input (0.1 mV differential) with no error, so the offset is below 0.1 mV; the model takes the bound. With errors the bench stops (schematic) |
 
 ## Runs and their measurements
