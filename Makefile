@@ -181,7 +181,7 @@ $(PR)/settle/spec/settle/tt/settle.dat: benches/settle.sp $(RUN_DEPS)
 	$(SIM) signoff/altcolsd.toml settle --corner tt --out $(PR)/settle -j 1 || { rm -f $@; exit 1; }
 	test -f $@
 
-$(PR)/stb/spec/stb/tt/stb.dat: benches/stb.sp $(RUN_DEPS)
+$(PR)/stb/spec/stb/tt/stb/stb.dat: benches/stb.sp benches/blockbench.py tools/probe.py $(RUN_DEPS)
 	$(SIM) signoff/altcolsd.toml stb --corner tt --out $(PR)/stb -j 1 || { rm -f $@; exit 1; }
 	test -f $@
 
@@ -202,8 +202,8 @@ doc/spectrum.png: $(PR)/model/spec/model/tt/command.log $(DS)
 doc/settle.png: $(PR)/settle/spec/settle/tt/settle.dat $(DS)
 	$(PLOT_PYTHON) $(DS) settle $< $(PR)/settle/spec/settle/tt/run.log $@
 
-doc/loop_gain.png: $(PR)/stb/spec/stb/tt/stb.dat $(DS)
-	$(PLOT_PYTHON) $(DS) loop $< $(PR)/stb/spec/stb/tt/run.log $@
+doc/loop_gain.png: $(PR)/stb/spec/stb/tt/stb/stb.dat $(DS)
+	$(PLOT_PYTHON) $(DS) loop $< $(PR)/stb/spec/stb/tt/stb/run.log $@
 
 doc/word_error.png: $(PR)/sweep64/sweep64.csv $(DS)
 	$(PLOT_PYTHON) $(DS) word-error $< $@

@@ -1,11 +1,11 @@
 altcolsd design review table
 ============================
 
-The findings of the architecture's review (R1-R11), of its second review (S1-S3) and of the review of the
-first-cut column (T1-T10), each with the place where the project tests its fix and the last run that shows
-it. Where a figure comes from:
+The findings of the architecture's review (R1-R11), of its second review (S1-S3), of the review of the
+first-cut column (T1-T10) and of the review of the landed column with its drawn core (U1-U9), each with the
+place where the project tests its fix and the last run that shows it. Where a figure comes from:
 
-- **CI** is the ``signoff run`` of ``.ci/run`` on a clean clone, named with its date below (2026-12-21, commit 86c3422: exit 0 in 4579 s, 254 CPU-minutes).
+- **CI** is the ``signoff run`` of ``.ci/run`` on a clean clone, named with its date below (2026-12-21, commit 86c3422: exit 0 in 4579 s, 254 CPU-minutes); **CI U** is the CI run of 2026-12-21 on commit f6955b1 (exit 0 in 3409 s, 328.0 CPU-minutes, the landing CI's ngspice), which the U rows name.
 - **sim** is ``signoff sim CONFIG BENCH --corner C`` with the sources as committed; **make X** is a make
   target, kept in Recorded runs of the make targets (doc).
 - **schematic**: the leaf cells' xschem netlists in ngspice 45 with the sky130A models.
@@ -144,3 +144,80 @@ it. Where a figure comes from:
      - benches/draws.sp (``make draws``): one device as m=8, as 8 fingers and as 8 instances; ``make
        mismatch``: the whole column converts two levels in 8 fixed-seed samples at ss_cold and ff_hot
      - the spread of m=8, 8 fingers and 8 instances: 0.63%, 0.57%, 0.55% over 40 samples (make draws): the supposed sqrt(m) is not there. whole column under mismatch, 8 samples at ss_cold and ff_hot, two rows each (make mismatch, extracted): the error of the difference of the two words 59-77 LSB in every sample (limit 256); offset sigma 143 and 155 LSB, range -391 to +113 LSB, recorded per sample
+   * - U1
+     - the psrr row was judged on a schematic hold network, not on the drawn core (46.7 dB on the extraction)
+     - benches/psrr.sp: the extracted integrator held in phi1, the bias cell on the same VDDA, 10 mV of 10 kHz,
+       a transient read from each trace's time derivative (benches/inc/psrr_measure.inc, tests/test_psrr_measure.py),
+       20 fixed-seed samples at tt; the core redrawn with INP and INN as mirror images over VSS shields; the
+       coupling table of doc/layout.md (tools/couplings.py)
+     - psrr 53.6 dB worst of 20 samples (53.6-84.7) (CI U, extracted); the same deck on the schematic 55.1 dB
+       (55.1-92.9) (sim, 2026-12-21, on f6955b1); on the landed core 44.9 dB (19 of 20 under 50), after the redraw
+       49.2 dB, after MP2/MP3 one finger and INP's trunk balanced 53.2 dB (sim, extracted). VDDA, CMC and vbp
+       into INP less into INN: 1.370 fF before, 0.118 fF after. Short of the 56 dB aimed at: VCMO = VDDA/2 puts
+       half the ripple on the outputs' common mode (psrr_cm_db 5.7 dB), which mismatch turns differential; a
+       quiet VCMO gave 56.4 dB in the worst sample (design notes)
+   * - U2
+     - the loop and noise benches built schematic networks with wire estimates; the model's parameters came from
+       them
+     - tools/probe.py splits the drawn core's OTA outputs and brings out its summing nodes (integrator_probe,
+       tests/test_probe.py); stb.sp (command bench benches/blockbench.py), ota_dc.sp and noise.sp on it; the
+       model bench takes A0, A1, VCLIP, VOS, EPS, VN and PSR from the extraction
+     - pm_ota 73.8-76.8 deg, pm_cmfb 65.1-74.9 deg at the five corners (CI U, extracted); the same deck on the
+       schematic: 68.3-74.1 and 58.5-72.1 deg (sim on f6955b1; the landed benches with their wire estimates read
+       69.1-75.0 and 62.2-74.0): the drawn core's loops hold more margin than the schematic's. Noise per sample
+       0.41-0.60 mV, the OTA's term 0.17-0.22 mV (make noise on f6955b1, extracted; CI U's model runs the same);
+       the same deck on the schematic 0.43-0.63 mV, the OTA's term 0.22-0.29 mV (an estimate from .noise); the
+       model's sndr 70.0-70.9 dB (CI U). The headroom bench stays schematic: it reads devices' operating points
+       by name, which the extraction renumbers
+   * - U3
+     - the words' ideal was a plain time average of VIN
+     - tools/words.py: the decimator's coefficients on (VIN - VMIN)/(VMAX - VMIN) read 5 ns before each P1D
+       and P2D fall; tests/test_words.py (a ramp, a settling first cycle, sampling on the wrong edge, missing
+       phases, a record cut before READY)
+     - rows +20.5, +1.1, -5.6 LSB (CI U, extracted), where the landed column read -110, -83, -12 against the
+       plain average and -57, -42, -12 against the triangular ideal on the landed core (sim); the rest of
+       that was the VMIN coupling of U4; one row 11-42.3 LSB at the five corners (CI U)
+   * - U4
+     - the VMIN DAC gates coupled into the Cs top plates: an effective VMIN about 0.7 mV high
+     - benches/step.sp: one-cycle open-loop steps of the drawn core, BIT held, the effective VMAX and VMIN
+       from the two VIN levels next to each; project row step_ref (32 LSB) at every corner; the DAC gates' pins
+       redrawn alike and clear of RU and RL
+     - step_err 1.3-20.6 LSB at the five corners, worst ff_hot (CI U, extracted); on the landed core +50 to
+       +76 LSB (effective VMIN 0.550698 V at tt; the schematic 2.6 LSB) (sim); P1L/P2L into RL/RU 8.7 aF
+       before, 0 after (doc/layout.md)
+   * - U5
+     - matched rows had no dummies, and one device owned both ends of each
+     - a dummy at both ends of every matched row with the ends shared (doc/layout.md, Rows with dummies); the
+       dummies tied off in the leaf schematics; MP2 and MP3 one finger each
+     - LVS 127 devices a side, DRC clean, both faults caught (CI U, signoff/integrator.toml); output common
+       mode within -15 to +15 mV of VCMO at the five corners (stb's operating point, CI U, extracted), where
+       the narrow fingers held it 59-111 mV above
+   * - U6
+     - settle was judged against a reference that moves with its tail, and failed at the slow corners on a true
+       reference
+     - benches/settle.sp: each test's phi2 held 250 ns, the settled value its last 20 ns, residual_ppm at a
+       normal phi2's end, an untrusted reference fails (benches/inc/settle_measure.inc,
+       tests/test_settle_measure.py); MP2/MP3 mended (U5); the column load x8 and IB_OTA, IB_CMFB 1.2 times
+     - settle 25.4-42.5 ns, worst ss_hot, residual 56-720 ppm where a normal phi2 ends (CI U, extracted, both
+       configurations); on the landed core 39.8-61.8 ns against the settled value (sim)
+   * - U7
+     - the wake row's first valid bit was a fixed count, the bias checked by one voltage
+     - benches/wake.sp: a second modulator with PD low from the start on copies of the testbed's sources as the
+       settled reference; VCMO, IB_OTA, IB_CMFB, the outputs' common mode and VIN each within 1% at a decision
+     - t_wake 1.3205-1.3228 us; the last of the five quantities within 1% at 0.21-0.51 us after PD falls, all
+       before the logic releases the integrator (CI U, extracted)
+   * - U8
+     - the references were never loaded as an array loads them
+     - benches/refload.sp (``make refload``): one column at the far end of a shared line, 999 columns as a
+       switched load, the ideal at the buffer; the datasheet's reference table
+     - one column at 0.211 of the span, tt, 5 pF of line: within 2.2 LSB of the unloaded line up to 100 Ohm of
+       line resistance, +62 LSB at 200 Ohm, +187 LSB at 300 Ohm; the buffer's own 30 and 100 Ohm move the word
+       and its ideal together (within 2.4 LSB) (make refload on f6955b1, extracted); the datasheet's table
+       (References) asks for 140 Ohm or less from the buffer to the farthest column for a 16 LSB share
+   * - U9
+     - the model added the OTA's offset at full weight
+     - the model takes vin - VOS/2 (doc/model.md, the charge algebra); ``make model-offset`` (in ``make test``)
+       runs three more models: half weight with its sign turned, or the bench stops
+     - offset_weight_errors = 0: 213 ones with a 40 mV offset and 213 at VIN - 20 mV, against 205 at full
+       weight (make test, model)
+

@@ -233,6 +233,15 @@ class Currents(unittest.TestCase):
         self.assertAlmostEqual(float(np.mean(avg[late])), 10e-6, delta=0.2e-6)
         self.assertLess(float(np.max(np.abs(avg[late] - 10e-6))), 1.0e-6)
 
+    def test_average_over_a_window(self):
+        # a ramp of 1 a second from 0 to 10 s: its mean over 2..6 s is 4, over 6..2 or past the end it fails
+        t = [0.0, 1.0, 2.5, 7.0, 10.0]
+        self.assertAlmostEqual(dp.average(t, t, 2.0, 6.0), 4.0, places=12)
+        self.assertAlmostEqual(dp.average(t, [3.0] * 5, 0.0, 10.0), 3.0, places=12)
+        for start, stop in ((6.0, 2.0), (2.0, 11.0)):
+            with self.assertRaises(DecodeError):
+                dp.average(t, t, start, stop)
+
     def test_window_average_of_a_constant_and_of_a_ramp(self):
         t = np.linspace(0, 1e-6, 1001)
         self.assertTrue(np.allclose(dp.window_average(t, np.full_like(t, 3.0), 100e-9), 3.0))

@@ -207,6 +207,17 @@ def wake_marks(table):
     return {"t_pd": t_pd, "t_release": t_rel, "t_bit": t_p1 + BIT_VALID}
 
 
+def average(time, values, start, stop):
+    """Time average of values over [start, stop] (trapezoids, ends interpolated)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise DecodeError(f"the window {start:.4g}..{stop:.4g} s is not inside the table")
+    points = [(start, words.value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, words.value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def window_average(time, values, width):
     """The time average of values over the `width` before each point (trapezoids; over what there is near the
     start), at the solver's uneven points."""
@@ -346,7 +357,7 @@ def draw_loop(table, log, out):
     a2.set_xlabel("frequency (Hz)")
     for a in (a1, a2):
         a.grid(True, lw=0.3)
-    a1.set_title(f"OTA loops at tt, schematic (bench stb): crossover in phi2 DM {ugf_dm:.1f} MHz, CM {ugf_cm:.1f} "
+    a1.set_title(f"the drawn core's loops at tt, extracted (bench stb): crossover in phi2 DM {ugf_dm:.1f} MHz, CM {ugf_cm:.1f} "
                  f"MHz;\nphase margin (worse of phi1, phi2) DM {pm_dm:.1f} deg, CM {pm_cm:.1f} deg; OTA gain "
                  f"{gain:.1f} dB at 1 kHz", fontsize=8)
     save(fig, out)
@@ -390,8 +401,8 @@ def draw_power(table, log, out):
         ax.axvline(marks[key] * 1e6, color="k", ls=":", lw=0.8)
         ax.text(marks[key] * 1e6 + 0.02 * side, 0.97 * top * 1e6, label, fontsize=7, rotation=90, va="top",
                 ha="left" if side > 0 else "right")
-    pd_ua = 1e6 * words.average(list(time), list(i_vdda + i_ibias), 0.5e-6, marks["t_pd"] - 10e-9)
-    run_ua = 1e6 * words.average(list(time), list(i_vdda + i_ibias), time[-1] - 1e-6, time[-1])
+    pd_ua = 1e6 * average(list(time), list(i_vdda + i_ibias), 0.5e-6, marks["t_pd"] - 10e-9)
+    run_ua = 1e6 * average(list(time), list(i_vdda + i_ibias), time[-1] - 1e-6, time[-1])
     ax.text(0.05, 0.55 * top * 1e6, f"I(VDDA) + I(IBIAS), mean:\npowered down (0.5 us .. PD) {pd_ua * 1e3:.1f} nA\n"
             f"running (last 1 us) {run_ua:.1f} uA", fontsize=7)
     ax.set_ylim(-0.05 * top * 1e6, top * 1e6)

@@ -70,6 +70,38 @@ transient noise run). Every figure that carried 2.2 mV (the old referral) is gon
 noise, whose referred value is computed by hand) at the five corners: the OTA term within -0.87% to
 -1.55% of the hand value, kT/Cs exact (the case allows 3%).
 
+Again on commit f6955b1 (2026-12-21, 22:48), where the noise bench holds the drawn core (benches/noise.sp on
+integrator_probe, design review U2): `make noise` (extracted) and the same with `--schematic` (the integrator's
+schematic through the same probe), total and the OTA's term per sample in mV:
+
+| corner | total, extracted | OTA term, extracted | total, schematic | OTA term, schematic | kT/Cs |
+|---|---|---|---|---|---|
+| tt | 0.499 | 0.200 | 0.527 | 0.262 | 0.457 |
+| ss_hot | 0.520 | 0.219 | 0.549 | 0.280 | 0.472 |
+| ss_cold | 0.408 | 0.171 | 0.432 | 0.222 | 0.370 |
+| ff_hot | 0.603 | 0.223 | 0.633 | 0.295 | 0.561 |
+| ff_cold | 0.473 | 0.173 | 0.499 | 0.235 | 0.440 |
+
+The drawn core's summing nodes carry 36.9 fF each, against none in the schematic, which filters the OTA's noise
+there before Cs takes it away (an estimate from .noise).
+
+## The drawn core's loops and psrr beside the schematic (design review U1, U2)
+
+`signoff sim signoff/altcolsd.toml stb --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --schematic` and `psrr --corner
+tt --schematic` on commit f6955b1 (2026-12-21): the same decks as the rows (stb through tools/probe.py's
+integrator_probe), with the integrator's schematic in place of its extraction. The extracted figures are the CI
+run's of the same commit (README).
+
+| corner | pm_ota extracted | pm_ota schematic | pm_cmfb extracted | pm_cmfb schematic | output CM - VCMO extracted (mV) | schematic (mV) |
+|---|---|---|---|---|---|---|
+| tt | 76.1 | 72.5 | 70.2 | 66.3 | +1.5 | +1.8 |
+| ss_hot | 76.8 | 74.1 | 74.9 | 72.1 | 0.0 | -14.1 |
+| ss_cold | 75.0 | 71.0 | 71.0 | 68.7 | -14.8 | -24.7 |
+| ff_hot | 76.8 | 73.5 | 70.8 | 65.5 | +15.3 | +28.0 |
+| ff_cold | 73.8 | 68.3 | 65.1 | 58.5 | -0.8 | +7.7 |
+
+psrr over the 20 fixed-seed samples at tt: 53.6 dB worst on the extraction (CI), 55.1 dB on the schematic.
+
 ## make r3 and the row headroom_mismatch: design review R3, T3, T6
 
 `signoff sim signoff/altcolsd.toml headroom --corner tt --samples 20` (the OTA and CMFB biased by the bias
@@ -219,12 +251,38 @@ after a first row at each level; without noise and with 0.525 mV rms per sample 
   noise; 56 LSB near 1/2, 38-39 near 1/3 and 2/3, 24-28 near 1/5, 1/4 and 3/4, 8 or less near 0.382 and 0.618;
   6.8 LSB rms (7.3 with noise).
 
+## make refload: design review U8, the references as an array loads them
+
+`make refload` on commit f6955b1 (2026-12-21, 22:41-23:05, with the release run on the same machine):
+benches/refload.sp at tt, one column on transistors (the extracted integrator) at the far end of the shared
+reference line, 999 columns as a lumped switched load on the same node (their Cs switched by a copy of the phase
+generator on the column's own BIT: every column deciding alike, the coherent worst case), c_line = 5 pF, the row
+at 0.211 of the span, the word's ideal taken at the buffer's outputs. `--at r_line=...` with r_out = 0.1 Ohm,
+then `--at r_out=...` with r_line = 1 Ohm:
+
+| r_out (Ohm) | r_line (Ohm) | word | ideal | error (LSB) | against r_line 0.01 Ohm | mean drop on VMAX, VMIN (uV) |
+|---|---|---|---|---|---|---|
+| 0.1 | 0.01 | 13881 | 13876 | +5.4 | 0 | 0.44, 0.44 |
+| 0.1 | 30 | 13883 | 13875 | +7.6 | +2.2 | 1340, 1328 |
+| 0.1 | 100 | 13881 | 13874 | +6.9 | +1.5 | 4457, 4507 |
+| 0.1 | 200 | 13940 | 13872 | +67.6 | +62.2 | 9029, 8904 |
+| 0.1 | 300 | 14065 | 13872 | +192.8 | +187.4 | 13715, 12678 |
+| 30 | 1 | 13883 | 13875 | +7.8 | +2.4 | 44.7, 44.3 |
+| 100 | 1 | 13881 | 13877 | +3.9 | -1.5 | 45.0, 45.2 |
+
+With the ideal at the buffer's output, the buffer's own resistance moves the word and its ideal together (up to
+100 Ohm here, within 2.4 LSB): what the buffer's output does is the buffer's budget, not the line's.
+The mean drop is large (4.5 mV at 100 Ohm) but does not reach the word: the array's current flows in spikes at
+each phase's start, and what the column samples is the line at the phase's end. The line's settling decides it:
+its time constant, about R (c_line + 999 Cs behind their switches, about 25 pF), is 2.5 ns at 100 Ohm and 5 ns at
+200, against a phase of about 47 ns. The first run of this bench, before the column load, the bias and the
+MP2/MP3 changes, read the same shape (4.5 LSB at 100 Ohm, 190.2 LSB at 300 Ohm).
+
 ## Release run
 
-`signoff run signoff/altcolsd.toml --release -j 4` on a clean clone of commit 50a762a (after `make test`),
-started on 2026-12-21 at 13:20 beside the CI run of the same commit. It had not finished at 15:15, when this
-record was written, so it gave no verdict: its lock check had passed; settle, stb, psrr, wake, power, pd,
-startup, column at the five corners, model at the five corners and the agreement at tt and ss_hot had run; the
-three-row bench (69 CPU-minutes so far), the agreement at ss_cold, ff_hot and ff_cold, the over-range bench
-and the planted faults were still to come. With four cores it needs about three hours. The verdict of
-`--release` is not recorded.
+`signoff run signoff/altcolsd.toml --release` on a clean clone of commit f6955b1 beside a read-only copy of
+../shared (after `make test`, an empty HOME), started on 2026-12-21 at 22:41 once the CI run of the same commit
+had ended, with the session's faster ngspice build (the same version, 45; the CI run above used the landing
+one) and `make refload` and `make datasheet-plots` on the same machine: exit 0 in 19.5 minutes (95 CPU-minutes),
+its last line `SIGNOFF PASS altcolsd: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+(spec 27 of 27 items, faults 3 of 3, lock 2 of 2). signoff/pending was empty.
