@@ -116,6 +116,15 @@ out as INP and INN; it also names the Cs switches' noise vectors for the noise r
 benches/blockbench.py DECK` runs a deck so at signoff's corner and prints its figures (the stb bench); the model
 bench does the same for ota_dc and noise.
 
+## settle.sp
+
+The drawn core's full-scale and mid-scale phi2 steps (design review U6): four tests, each after a reset, with the
+pixel driving VIN through the bias cell's x8 mirror and BIT forced from the bench; each test's phi2 is held about
+250 ns by a shaped CLK into the phase generator. inc/settle_measure.inc takes the settled value as the last 20 ns
+of that phi2 and prints t_settle_ns (the last time outside 0.1% of 0.35 V from it, from P2's rise, interpolated),
+residual_ppm (the error where a normal phi2 ends, the model's EPS), tphi2_ns and drift_ppm; a phi2 under 200 ns or
+a settled value still moving 100 ppm in 100 ns sets t_settle_ns to 1000 (tests/test_settle_measure.py).
+
 ## stb.sp
 
 Loop gains of the drawn core by Tian's double injection at the OTA's outputs: four copies of integrator_probe,

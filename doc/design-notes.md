@@ -160,6 +160,19 @@ corner named) unless a note says otherwise.
    signoff's default time-out; that row took 37 CPU-minutes on a busy machine. Fix: minutes = 60 (column,
    power), 150 (rows) and 120 (the mismatch design bench), from the measured times.
 
+4. The CI run of 9b17c26 failed on two planted faults: "no item of spec:pm_cmfb went from pass to fail" (and the
+   same for sndr), each run ending in "integrator: no switch on ru, rl, lu, ll". Cause: both faults patch the OTA's
+   schematic alone; the loops and the model's block runs now simulate the drawn core, whose extraction the patch
+   does not change, and under a patched schematic LVS no longer matches, so signoff's extraction keeps only the
+   top cell's labels (net_... for every inner net) and tools/probe.py finds no summing node. Fix: the circuit
+   faults aimed at what they reach: the bias cell's IB_OTA mirror ten times wide (every bench sees it; the model's
+   sndr reads 15-38 dB), the cascode gates on IB at the headroom row (which biases the schematic OTA), and the
+   pair's bulk on the tail as an LVS fault of the drawn core (signoff/integrator.toml).
+5. Two CI runs of the same benches on the same machine, an hour apart, took 36.9 and 56.8 minutes (238.5 and
+   328.0 CPU-minutes): every run took 1.2 to 1.7 times as long in the second, with nothing else running. The
+   second, on f6955b1, is the one recorded; its over-range bench started 31 minutes in, behind the locked rows'
+   benches, and with the planted faults after it set the wall time.
+
 ## CI script
 
 1. `.ci/run` printed a CPU time of 0.0 minutes. Cause: `times | tail -1` runs `times` in the pipe's subshell,
