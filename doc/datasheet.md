@@ -254,8 +254,9 @@ Timed at ss_n40C_1v60 and ss_100C_1v60 (slow) and ff_n40C_1v95 (fast) with a 5% 
 - The bias cell, phase generator and comparator are not drawn; their wires are estimates. The headroom rows bias
   the schematic OTA (their bench reads devices by name).
 - Noise comes from .noise, not from a periodic noise analysis (ngspice has none): an estimate.
-- The model leaves out slewing, signal-dependent charge injection and the column's 0.2% gain excess seen on
-  transistors (doc/model.md).
+- The model leaves out slewing and signal-dependent charge injection (doc/model.md). The 0.2% gain excess that
+  the landed column seemed to show was the plain-average ideal and the VMIN DAC gates' coupling (design review
+  U3, U4); the three rows now read +20.5, +1.1 and -5.6 LSB (CI run of f6955b1, extracted).
 - The per-column offset (sigma about 150 LSB, 1.6 mV at the input) is untrimmed; the trim and the column
   multiplexer for shared pixels come later.
 - The full array (1000 columns, the CLK spine, the shared references) is not simulated; the flow's
