@@ -286,3 +286,11 @@ had ended, with the session's faster ngspice build (the same version, 45; the CI
 one) and `make refload` and `make datasheet-plots` on the same machine: exit 0 in 19.5 minutes (95 CPU-minutes),
 its last line `SIGNOFF PASS altcolsd: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
 (spec 27 of 27 items, faults 3 of 3, lock 2 of 2). signoff/pending was empty.
+
+## CI check of the documents' commit
+
+`.ci/run` on a clean clone of commit a4e2041 (the documents, the datasheet plot tool and its tests after f6955b1)
+beside a read-only copy of ../shared, an empty HOME, with the session's faster ngspice build (not timed as CI
+lands): exit 0 in 932 s and 96.8 CPU-minutes, SIGNOFF PASS on altcolsd, crossings and integrator, signoff/pending
+empty (2026-12-21, 23:08-23:24). The commits after a4e2041 change only documents.
+
