@@ -1,13 +1,13 @@
 """Tests of benches/inc/psrr_measure.inc, the psrr bench's ripple measurement, on outputs with a known ripple share."""
 
 import os
-import re
-import subprocess
-import tempfile
+import sys
 import unittest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from toolrun import run_deck  # noqa: E402
+
 INC = os.path.join(os.path.dirname(__file__), "..", "benches", "inc", "psrr_measure.inc")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def measure(share_dm, share_cm, drift=10.0, quadrature=0.8, outn="OUTN"):
@@ -28,16 +28,8 @@ run
 .include {os.path.abspath(INC)}
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "known.sp")
-        with open(path, "w") as stream:
-            stream.write(deck)
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(text[-400:])
-    figures = dict(m.groups() for m in map(FIGURE.match, text.split("\n")) if m)
-    return float(figures["psrr_db"]), float(figures["psrr_cm_db"])
+    figures = run_deck(deck)
+    return figures["psrr_db"], figures["psrr_cm_db"]
 
 
 class PsrrMeasure(unittest.TestCase):

@@ -2,13 +2,13 @@
 
 import math
 import os
-import re
-import subprocess
-import tempfile
+import sys
 import unittest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from toolrun import run_deck  # noqa: E402
+
 INC = os.path.join(os.path.dirname(__file__), "..", "benches", "inc", "settle_measure.inc")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TOL = 0.001 * 0.35
 NORMAL = 46e-9                      # the normal phi2 before each test
 STARTS = [1.06e-6, 1.76e-6, 2.46e-6, 2.96e-6]   # each test's long phi2 (250 ns)
@@ -38,20 +38,7 @@ run
 .include {os.path.abspath(INC)}
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "known.sp")
-        with open(path, "w") as stream:
-            stream.write(deck)
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(text[-400:])
-    figures = {}
-    for line in text.split("\n"):
-        m = FIGURE.match(line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return figures
+    return run_deck(deck)
 
 
 def settle_ns(step, tau):

@@ -72,7 +72,8 @@ The CI run of 2026-12-21 on commit f6955b1 (`.ci/run` on a clean clone beside a 
 empty HOME, the landing CI's ngspice): exit 0 in 3409 s (56.8 minutes) and 328.0 CPU-minutes on 8 cores, alone on
 the machine. `signoff run` ended SIGNOFF PASS on all three configurations: signoff/altcolsd.toml (27 of 27 rows
 met, 3 planted faults caught), signoff/integrator.toml (DRC, LVS, extraction and settling on the drawn core, two
-faults caught) and signoff/crossings.toml. signoff/pending is empty. Every row's figure, its run and where it comes
+faults caught) and signoff/crossings.toml. signoff/pending was empty in that run; it now names one open part
+(headroom_extracted: the headroom rows still bias the schematic OTA). Every row's figure, its run and where it comes
 from are in the datasheet (doc/datasheet.md). Every row that the drawn core serves is judged on its extraction
 (design review U1, U2); the main ones:
 
