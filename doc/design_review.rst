@@ -2,7 +2,7 @@ altcolsd design review table
 ============================
 
 The findings of the architecture's review (R1-R11), of its second review (S1-S3), of the review of the
-first-cut column (T1-T10) and of the review of the landed column with its drawn core (U1-U9), each with the
+first-cut column (T1-T10) and of the review of the landed column with its drawn core (U1-U10), each with the
 place where the project tests its fix and the last run that shows it. Where a figure comes from:
 
 - **CI** is the ``signoff run`` of ``.ci/run`` on a clean clone, named with its date below (2026-12-21, commit 86c3422: exit 0 in 4579 s, 254 CPU-minutes); **CI U** is the CI run of 2026-12-21 on commit f6955b1 (exit 0 in 3409 s, 328.0 CPU-minutes, the landing CI's ngspice), which the U rows name.
@@ -220,4 +220,9 @@ place where the project tests its fix and the last run that shows it. Where a fi
        runs three more models: half weight with its sign turned, or the bench stops
      - offset_weight_errors = 0: 213 ones with a 40 mV offset and 213 at VIN - 20 mV, against 205 at full
        weight (make test, model)
+   * - U10
+     - the datasheet gave the earlier core's offset as the present one's, defined the ideal at the P1D and P2D
+       falls, and omitted PD's power-up duty
+     - the datasheet: ports, conversion rules, performance
+     - documents only; nothing run
 

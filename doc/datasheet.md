@@ -63,7 +63,7 @@ review T9).
 | IBIAS | in | 2 uA | reference current into the macro from a PMOS mirror; PD opens its branch so the pin draws nothing |
 | CLK | in | VDDD | 10 MHz, 50% duty; phi1 follows CLK high, phi2 CLK low |
 | ROW | in | VDDD | row start: one CLK cycle high, sampled on CLK rise (launch it from a register on CLK fall: doc/flow.md) |
-| PD | in | VDDD | power-down, high = off, asynchronous; clears the logic, WORD included |
+| PD | in | VDDD | power-down, high = off, asynchronous; clears the logic, WORD included. Hold PD high while the supplies come up: it is the logic's only reset |
 | COEF[8:0], FIRST, LAST | in | VDDD | from the array's one coef_gen: launched on CLK rise, captured on CLK fall |
 | BIT | out | VDDA | the modulator's decision, valid from CLK rise + 8 ns to the next CLK rise |
 | WORD[15:0] | out | VDDD | the word of the last complete window |
@@ -77,7 +77,8 @@ n = 511.
 
 - WORD = sum over the 512-cycle window of BIT x COEF, saturating at 65535: WORD = 65536 (VIN - VMIN)/(VMAX - VMIN)
   for a DC input; for a moving input, the window's coefficients applied to (VIN - VMIN)/(VMAX - VMIN) as the
-  integrator samples it (the mean of its two samples a cycle, at the falls of P1D and P2D): tools/words.py.
+  integrator samples it (the mean of its two samples a cycle, with VIN, VMAX and VMIN read 5 ns before the falls
+  of P1D and P2D, before the switches' kick): tools/words.py.
 - A window starts at the CLK rise where ROW is sampled and ends 512 cycles later; READY rises at its last CLK
   fall, 511.5 cycles after that rise, and WORD holds until the next load.
 - The integrator is cleared in the first cycle of every window, so an over-range row leaves no trace in the
@@ -184,7 +185,7 @@ Other figures, from make targets and runs recorded in doc/runs.md (each named th
 | quantity | figure | from |
 |---|---|---|
 | input-referred noise per sample | 0.41-0.60 mV rms over the five corners, 0.50 mV at tt (the model bench's noise runs in the CI run) | extracted, an estimate from .noise |
-| per-column offset, before trim | sigma 143-155 LSB (about 1.6 mV) at ss_cold and ff_hot, 8 samples; the difference of two words within 59-77 LSB of ideal (`make mismatch` on the core as it landed before the redraw, against the plain-average ideal; not run again) | extracted |
+| per-column offset, before trim | sigma 143-155 LSB (about 1.6 mV) at ss_cold and ff_hot, 8 samples, on the core before its redraw (`make mismatch`; the difference of two words within 59-77 LSB of the plain-average ideal); the present core's offset is larger and has not been measured by the project | extracted, the core before its redraw |
 | DC word error through the model and the decimator | 64 LSB worst of 64 levels (near 1/2 of the span), 12 LSB or less away from simple fractions; 118 LSB within 1/500 of the span's ends (`make sweep64`, `make sweep-fine`) | model and RTL |
 | comparator decision, +/-1 mV | 3.04 ns at ss_cold, 3.43 ns at the worst crossing of the corners (`make crossings`) | schematic |
 | logic areas | col_logic 20 x 280 um (2993 um2 of cells); coef_gen 60.4 x 60.4 um, one an array (CI run's flow bench) | routed |
@@ -215,9 +216,9 @@ parameters): the first-order loop's pattern error peaks near simple fractions of
 62 LSB near full scale with the typical noise) and stays within 12 LSB elsewhere; a 4096-level sweep (`make
 sweep-fine`) finds 118 LSB within 1/500 of the span's ends. The transistor column reads within
 11-42.3 LSB at 0.618 of the span at the five corners and within 20.5 LSB at three levels at tt
-(extracted, CI run of f6955b1). Mismatch adds a per-column offset (sigma 143-155 LSB at ss_cold and ff_hot, 8
-samples; make mismatch on the core as it landed before the redraw, extracted) that the planned per-column trim
-removes.
+(extracted, CI run of f6955b1). Mismatch adds a per-column offset that the planned per-column trim removes:
+sigma 143-155 LSB at ss_cold and ff_hot, 8 samples, on the core before its redraw (make mismatch, extracted); the
+present core's offset is larger and has not been measured by the project.
 
 ![settling step](settle.png)
 
@@ -257,7 +258,8 @@ Timed at ss_n40C_1v60 and ss_100C_1v60 (slow) and ff_n40C_1v95 (fast) with a 5% 
 - The model leaves out slewing and signal-dependent charge injection (doc/model.md). The 0.2% gain excess that
   the landed column seemed to show was the plain-average ideal and the VMIN DAC gates' coupling (design review
   U3, U4); the three rows now read +20.5, +1.1 and -5.6 LSB (CI run of f6955b1, extracted).
-- The per-column offset (sigma about 150 LSB, 1.6 mV at the input) is untrimmed; the trim and the column
-  multiplexer for shared pixels come later.
+- The per-column offset is untrimmed: sigma 143-155 LSB (about 1.6 mV at the input) on the core before its
+  redraw (make mismatch); the present core's offset is larger and has not been measured by the project. The trim
+  and the column multiplexer for shared pixels come later.
 - The full array (1000 columns, the CLK spine, the shared references) is not simulated; the flow's
   constraints carry its budget.

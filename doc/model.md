@@ -100,7 +100,7 @@ extraction). It simulates these decks again in its own folder, reads their print
 - Slewing and any other signal-dependent settling: EPS is one linear residual.
 - Signal-dependent charge injection and the switches' R_on: the whole-column benches hold them.
 - The comparator's offset is the bench's bound, not a measurement; the OTA's offset without mismatch is zero.
-  A column's mismatch offset (sigma 143-155 LSB, make mismatch) is left to the per-column trim.
+  A column's mismatch offset is left to the per-column trim (datasheet, Performance).
 - The whole column read about 0.2% high on the landed core (the mismatch runs' difference of two words, the rows
   bench): the plain-average ideal and the VMIN DAC gates' coupling into the Cs top plates (design review U3, U4).
   With the triangular ideal and the redrawn core the three rows read +20.5, +1.1 and -5.6 LSB (CI run of
