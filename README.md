@@ -74,7 +74,9 @@ the machine. `signoff run` ended SIGNOFF PASS on all three configurations: signo
 met, 3 planted faults caught), signoff/integrator.toml (DRC, LVS, extraction and settling on the drawn core, two
 faults caught) and signoff/crossings.toml. signoff/pending was empty in that run; it now names one open part
 (headroom_extracted: the headroom rows still bias the schematic OTA). Every row's figure, its run and where it comes
-from are in the datasheet (doc/datasheet.md). Every row that the drawn core serves is judged on its extraction
+from are in the datasheet (doc/datasheet.md). The CI run of 2026-12-22 on commit 994bf67 (the same conditions)
+printed the same worst figure for every row (its report.json) and ended SIGNOFF PASS on all three configurations, with
+headroom_extracted open in signoff/pending. Every row that the drawn core serves is judged on its extraction
 (design review U1, U2); the main ones:
 
 | row | limit | worst figure | from |
@@ -161,7 +163,11 @@ its settled reference), the over-range bench 20 (started 31 minutes in, behind t
 the planted faults after it, it sets the wall time), the power bench 17 (the column bench's record at tt again:
 the two rows are two benches, and signoff's benches share no results), the model 9, settle 7, the planted faults
 6 minutes of wall time at the end. Transistor runs of the running modulator are almost all of it; the locked
-rows ask for ten rows of the column and the agreement at five corners.
+rows ask for ten rows of the column and the agreement at five corners. The CI run of 2026-12-22 on commit
+994bf67 (the same benches: the commits after f6955b1 change documents, plots, the plot tool and its make target,
+tests and signoff/pending), on a clean clone alone on an 8-core machine with the landing CI's ngspice, took
+33.5 minutes (2008 s) and 204.7 CPU-minutes, exit 0: about 0.6 times the run of f6955b1, so the same runs'
+time on this kind of machine varies by a factor of up to about 1.7.
 
 Other make targets (their runs are kept in Recorded runs of the make targets): `column` (one row), `r3` (the headroom bench over 20
 mismatch samples at tt), `crossings` (each block's shortest bench at the crossings of the corners),

@@ -139,9 +139,10 @@ x_ss_rclow_hot, keeps every output device in saturation but with little room: th
 
 ## make mismatch: design review T10, the whole column under mismatch
 
-`make mismatch`, run as its two corners side by side: `signoff sim benches/design.toml mismatch --corner
-ss_cold --samples 8 -j 3` and the same at ff_hot (extracted integrator core; the kit's mismatch models in
-every device, the bench's pixel follower included; fixed seeds 1 to 8, the same seeds at both corners). Each
+`make mismatch` on the core as it landed, before its redraw (not run again on the present core), run as its two
+corners side by side: `signoff sim benches/design.toml mismatch --corner ss_cold --samples 8 -j 3` and the
+same at ff_hot (extracted integrator core; the kit's mismatch models in every device, the bench's pixel follower
+included; fixed seeds 1 to 8, the same seeds at both corners). Each
 sample converts two rows, at 0.236 and 0.764 of the span, each entered through the pixel; tools/words.py
 prints each row's signed error, their mean (the column's offset, its fixed pattern before trim) and the
 error of the difference of the two words, where the offset cancels. Each run took about an hour on one core.
